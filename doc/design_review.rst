@@ -1,0 +1,208 @@
+Design review of the plan
+=========================
+
+Each fault found in the plan before design work is listed below with the failing
+case that showed it, the fix the plan took on, and the test or sign-off run that
+must catch it. DR1 to DR13 come from the first review of the plan and DR14 to
+DR18 from the second. The calculations and runs behind DR14 to DR18 are in
+``doc/notes/second_review.rst``.
+
+The repository holds the kit rule tables, the locked limits of both sign-off
+configurations and the list of open items. Nothing of the OTA, its CMFB, its
+bias generator, the sizing code, the benches, the layout checks or the planted
+faults is built yet, so no row below is covered by a test or run yet and every
+row reads "not built yet". A row changes state only when its covering test or
+run exists and passes on both kits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 18 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR1
+     - A constant-gm loop on a high-resistance poly resistor makes gm follow a
+       resistor that spreads 28 % (SKY130) and 45 % (IHP) over the corners. The
+       tail sized for settling at ss_cold then draws too much at ff_hot, or the
+       reverse.
+     - serious
+     - gm is budgeted at the lowest-gm corner and current at the highest-current
+       corner with the loop's own current law. The reference is a low-TC poly
+       combination, a switched-capacitor resistor of MIM units, or an external
+       RBIAS, in that order. A conflict that remains is recorded with its
+       numbers.
+     - Sizing test that both budgets close on both kits. Settling and supply
+       rows at all five corners.
+     - not built yet
+   * - DR2
+     - A release bench that starts from all nodes at 0 V turns the bias loop on
+       without its start-up device, and a self-referenced 0.1 % band passes a
+       dead macro while a working integrator's finite-gain leak never settles
+       to it.
+     - serious
+     - Release from the PD-high zero-current state with discharged signal
+       capacitors. Compare each phase's increment with a warm run. Require the
+       warm increments within 1 % of the ideal step and the supply current at
+       its warm value.
+     - Release row at all corners. Start-up-removed fault must fail it.
+     - not built yet
+   * - DR3
+     - A resistor of 1/(fs Cr) across each sensing capacitor in the AC benches
+       loads the differential output and caps the gain near gm/(fs Cr), so a
+       75 dB OTA reads about 59 dB.
+     - serious
+     - The averaged refresh senses (OUTP + OUTN)/2 with an ideal source and
+       drives the control node through 1/(2 fs Cr), acting on the common mode
+       only.
+     - Gain row. Cross-check of ac.gain_db against the swing bench's mid-swing
+       gain within 1 dB.
+     - not built yet
+   * - DR4
+     - On SKY130 at 1.62 V and -40 C a plain NMOS switch or a transmission gate
+       at VCMI near 0.9 V is nearly off, so charge transfer takes well over
+       100 ns.
+     - serious
+     - Input and DAC switches work near ground as plain NMOS. The two
+       summing-node switches are clock-boosted NMOS. CMFB switches are lvt
+       transmission gates or boosted. The sizing code checks every switch's
+       on-resistance at its node voltage at ss_cold. A PMOS input pair was
+       rejected on measured fT and gm/Id.
+     - Switch on-resistance test at ss_cold. Settling row.
+     - not built yet
+   * - DR5
+     - sg13_lv NMOS gm ro of 20 to 25 gives 52 to 55 dB at 27 C and under 50 dB
+       at ff_hot, and longer channels add little gain while pulling a cascode
+       pole near the crossover.
+     - serious
+     - IHP uses regulated NMOS cascodes with their current and headroom in the
+       budget. Longer channels are not used as the remedy.
+     - Gain and phase-margin rows at all corners on IHP. Cascode-L-cut fault.
+     - not built yet
+   * - DR6
+     - A CMFB that drives the tail restores the current after the tail is
+       halved, so gm, slew and settling do not change and the planted fault
+       passes.
+     - serious
+     - The tail takes its gate from the bias generator. The CMFB acts on the
+       load devices.
+     - Tail-halved fault must fail the settling row.
+     - not built yet
+   * - DR7
+     - ABAB passes a centroid bound of one grid step, a dropped corner dummy
+       barely moves the centroid, and ring checks that merge metal miss a cut
+       tap or split the hole of a good ring.
+     - serious
+     - Strict centroid bound. A capacitor array fills every site of its
+       bounding grid. The ring check reads the diffusion layer alone and takes
+       the union of its holes.
+     - Centroid tests with ABAB and a dropped corner dummy. Ring tests with a
+       cut tap under metal and a strapped good ring. Both planted layout faults
+       on both kits.
+     - not built yet
+   * - DR8
+     - A quantizer gain taken from a running loop (rms ratio or fit) moves from
+       0.72 to 1.13 with amplitude and fails the 0.99 to 1.01 row on the ideal
+       loop.
+     - minor
+     - k is the static least-squares slope over plus and minus 1.5 Vref. The
+       NTF is checked through v[n] - u[n-2] = q[n] - 2 q[n-1] + q[n-2].
+     - Ideal-loop rows. Unit test of both definitions.
+     - not built yet
+   * - DR9
+     - The ideal tri-level loop peaks at 64 to 65 dB SQNR at OSR 32, so no
+       capacitor size meets the 66 dB stretch row.
+     - minor
+     - None possible for this loop. The row stays and prints as unmet with the
+       analysis, and Cs is not sized against it.
+     - Model bench SNDR with the ideal loop's SQNR beside it.
+     - not built yet
+   * - DR10
+     - Taking Vref from the first integrator alone lets the second integrator
+       reach 3.3 Vref, 0.60 V on SKY130 against a 0.5 V half-swing.
+     - minor
+     - Vref is set from both integrators at the largest input in use over three
+       tone frequencies, and the model clips both at the measured swing.
+     - Sizing test. Model bench.
+     - not built yet
+   * - DR11
+     - Unity DC feedback in the offset and AC benches biases the input at VCM,
+       a point the integrator never uses and at which the IHP stack does not
+       fit.
+     - minor
+     - The bench DC feedback carries a VCMI - VCM level shift.
+     - Gain and offset rows. AC against swing cross-check.
+     - not built yet
+   * - DR12
+     - With gm ro near 100 elsewhere, halving the SKY130 cascode length still
+       leaves 69 to 73 dB, so a mild cut does not fail the gain row.
+     - minor
+     - The patch cuts the cascode to the kit's minimum length, with a hand
+       calculation in its test showing the gain under the row.
+     - Cascode-L-cut fault on both kits.
+     - not built yet
+   * - DR13
+     - Equation 5.3 of the thesis gives 1.36 to 1.62 pF of Cs for IHP, not
+       1.2 pF, so the IHP load is near 5.2 pF.
+     - minor
+     - Cs is computed from equation 5.3 at 85 C, its load goes into the
+       settling budget, and the settling row wins, so Cs is the largest that
+       keeps the settling margin.
+     - Sizing test. Settling row on IHP.
+     - not built yet
+   * - DR14
+     - With no rule for VCMI across corners, a fixed VCMI puts the tail in
+       triode at ss_cold or the IHP input pair in triode at the hot corners,
+       and benches that choose VCMI per corner hide it.
+     - serious
+     - VCMI is generated in the macro from a replica of the input pair and
+       tail and brought out at a port, and every bench at every corner uses it.
+       VCM is one fixed fraction of VDD per kit. The sizing code checks the
+       saturation margin of every stack device at every corner under this rule.
+     - Sizing headroom test at all corners. Swing, gain and settling rows at
+       all corners.
+     - not built yet
+   * - DR15
+     - With 40 ns phases, a 0.1 % band centred on the phase-end value can never
+       read more than 40 ns, so a 50 ns integrator reads about 38 ns and the
+       tail-halved fault cannot fail the row.
+     - serious
+     - The settle bench stretches the measured phase 2 to at least 200 ns and
+       centres the band on the value at its end. The 40 ns limit stays.
+     - Settling row. Tail-halved fault must fail it.
+     - not built yet
+   * - DR16
+     - After a long power-down the floating outputs leak to VSS while the
+       control node is held at VDD, so Cc starts near -VDD and the refresh
+       needs about four cycles more than from uncharged capacitors.
+     - serious
+     - In power-down the outputs are clamped to the rail of the control node,
+       so Cc holds no charge after any power-down. The release bench adds a run
+       after normal operation and a long power-down and reports the longer
+       time.
+     - Release row with both runs at all corners.
+     - not built yet
+   * - DR17
+     - Phase margin is probed only in phase 2. In phase 1 Cs leaves the summing
+       node, the feedback factor rises from 0.42 to 0.72, and 60 degrees in
+       phase 2 becomes about 48 degrees.
+     - serious
+     - The stb bench probes both phase configurations and reports the lower
+       margin.
+     - Phase-margin row in both configurations. Ringing cross-check at tt.
+     - not built yet
+   * - DR18
+     - Pin capacitance across an external RBIAS shorts the degeneration at high
+       frequency, the positive loop gain of the constant-gm loop rises above 1,
+       and the loop oscillates.
+     - serious
+     - The datasheet states the largest RBIAS pin capacitance, the benches place
+       it across the resistor and run with and without it, and the bias loop is
+       compensated at the PMOS mirror gate. The same holds for the hold
+       capacitor of a switched-capacitor resistor.
+     - Bias-loop transient at all corners with and without the pin
+       capacitance. Release and supply rows.
+     - not built yet

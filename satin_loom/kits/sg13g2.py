@@ -1,0 +1,128 @@
+from . import Kit, Rule
+
+# GDS LAYERS
+LAYERS = {
+    "nwell": (31, 0),
+    "diff": (1, 0),  # Activ
+    "tap": (1, 0),
+    "poly": (5, 0),  # GatPoly
+    "contact": (6, 0),  # Cont
+    "met1": (8, 0),
+    "via1": (19, 0),
+    "met2": (10, 0),
+    "via2": (29, 0),
+    "met3": (30, 0),
+    "pimplant": (14, 0),  # pSD
+    "prbndry": (189, 4),
+    "met1_pin": (8, 2),
+    "met2_pin": (10, 2),
+    "met3_pin": (30, 2),
+}
+
+# KLayout LVS reads net names only from purpose 25. Magic reads them too but
+# makes a port only from text on the pin purpose (2), so a port carries both.
+
+LABELS = {
+    "met1": (8, 25),
+    "met2": (10, 25),
+    "met3": (30, 25),
+}
+
+# DESIGN RULES
+# NW.a, NW.c to NW.f, Act.c, Act.d, Gat.c, Gat.e, Cnt.f, the metal enclosure and area rules
+# (M1.c to M3.d, V1.c1, V2.c1) and every pSD rule but pSD.c1 live only in the KLayout extra deck
+# sg13g2_maximal.drc, which run_drc.py skips under --disable_extra_rules. Magic uses the same names.
+RULES = {
+    "diff_width": Rule(0.15, "Act.a"),
+    "device_width": Rule(0.15, "Act.a"),
+    "diff_space": Rule(0.21, "Act.b"),
+    "tap_diff_space": Rule(0.21, "Act.b"),
+    "diff_area": Rule(0.122, "Act.d"),
+    "nwell_pdiff_enclosure": Rule(0.31, "NW.c"),
+    "nwell_ndiff_space": Rule(0.31, "NW.d"),
+    "nwell_ntap_enclosure": Rule(0.24, "NW.e"),
+    "nwell_ptap_space": Rule(0.24, "NW.f"),
+    "nwell_width": Rule(0.62, "NW.a"),
+    "nwell_space": Rule(0.62, "NW.b"),
+    "gate_length": Rule(0.13, "Gat.a"),
+    "poly_width": Rule(0.13, "Gat.a"),
+    "poly_space": Rule(0.18, "Gat.b"),
+    "poly_diff_space": Rule(0.07, "Gat.d"),
+    "poly_tap_space": Rule(0.07, "Gat.d"),
+    "diff_gate_extension": Rule(0.23, "Act.c"),
+    "poly_endcap": Rule(0.18, "Gat.c"),
+    "poly_area": Rule(0.09, "Gat.e"),
+    "contact_size": Rule(0.16, "Cnt.a"),
+    "contact_space": Rule(0.18, "Cnt.b"),
+    "diff_contact_enclosure": Rule(0.07, "Cnt.c"),
+    "diff_contact_enclosure_end": Rule(0.07, "Cnt.c"),
+    "poly_contact_enclosure": Rule(0.07, "Cnt.d"),
+    "poly_contact_enclosure_end": Rule(0.07, "Cnt.d"),
+    "contact_gate_space": Rule(0.11, "Cnt.f"),
+    "poly_contact_diff_space": Rule(0.14, "Cnt.e"),
+    "met1_width": Rule(0.16, "M1.a"),
+    "met1_space": Rule(0.18, "M1.b"),
+    "met1_contact_enclosure": Rule(0.0, "M1.c"),
+    "met1_contact_enclosure_end": Rule(0.05, "M1.c1"),
+    "met1_area": Rule(0.09, "M1.d"),
+    "via1_size": Rule(0.19, "V1.a"),
+    "via1_space": Rule(0.22, "V1.b"),
+    "met1_via1_enclosure": Rule(0.01, "V1.c"),
+    "met1_via1_enclosure_end": Rule(0.05, "V1.c1"),
+    "met2_width": Rule(0.20, "M2.a"),
+    "met2_space": Rule(0.21, "M2.b"),
+    "met2_via1_enclosure": Rule(0.005, "M2.c"),
+    "met2_via1_enclosure_end": Rule(0.05, "M2.c1"),
+    "met2_area": Rule(0.144, "M2.d"),
+    "via2_size": Rule(0.19, "V2.a"),
+    "via2_space": Rule(0.22, "V2.b"),
+    "met2_via2_enclosure": Rule(0.005, "V2.c"),
+    "met2_via2_enclosure_end": Rule(0.05, "V2.c1"),
+    "met3_width": Rule(0.20, "M3.a"),
+    "met3_space": Rule(0.21, "M3.b"),
+    "met3_via2_enclosure": Rule(0.005, "M3.c"),
+    "met3_via2_enclosure_end": Rule(0.05, "M3.c1"),
+    "met3_area": Rule(0.144, "M3.d"),
+    "implant_diff_enclosure": Rule(0.18, "pSD.c"),
+    "implant_tap_enclosure": Rule(0.03, "pSD.c1"),  # ptap, P+Activ outside NWell
+    "implant_gate_enclosure": Rule(0.30, "pSD.i"),
+    "implant_gate_space": Rule(0.30, "pSD.j"),
+    "implant_ndiff_space": Rule(0.18, "pSD.d"),
+    "implant_ntap_space": Rule(0.03, "pSD.d1"),
+    "implant_contact_space": Rule(0.09, "Cnt.g1"),
+    "implant_contact_enclosure": Rule(0.09, "Cnt.g2"),
+    "implant_width": Rule(0.31, "pSD.a"),
+    "implant_space": Rule(0.31, "pSD.b"),
+    "implant_area": Rule(0.25, "pSD.k"),
+}
+
+DEVICES = {
+    ("nmos", "standard"): "sg13_lv_nmos",
+    ("pmos", "standard"): "sg13_lv_pmos",
+}
+
+# Least drawn length per model; device_width (0.15 per finger) is the least width of both.
+MIN_LENGTH = {
+    "sg13_lv_nmos": 0.13,
+    "sg13_lv_pmos": 0.13,
+}
+
+KIT = Kit(
+    name="sg13g2",
+    signoff_kit="ihp-sg13g2",
+    layers=LAYERS,
+    labels=LABELS,
+    rules=RULES,
+    devices=DEVICES,
+    local_interconnect=False,
+    vdd=1.2,
+    grid=0.005,
+)
+
+# DEVICE RECOGNITION
+# Magic and KLayout LVS both read sg13_lv_nmos from Activ and GatPoly without pSD or ThickGateOx,
+# and sg13_lv_pmos from Activ, GatPoly and pSD inside NWell. A ptap is Activ with pSD outside NWell,
+# so it needs pSD, and an ntap is Activ without pSD inside NWell. nSD (7/0) is generated, never
+# drawn, because KLayout LVS removes gate area under it (as under nSD:block 7/21, SalBlock or
+# PWell:block), and no other marker is needed unless a 63/0 text rfnmos or rfpmos sits inside
+# the closed tap ring, which turns the devices into RF models.

@@ -1,0 +1,48 @@
+# satin-loom
+
+satin-loom generates layouts, schematic netlists and testbenches for switched-capacitor delta-sigma front ends on two open kits, SKY130 with its 1.8 V devices and IHP SG13G2 with its 1.2 V sg13_lv devices. Its first product is an OTA macro per kit (telescopic OTA, switched-capacitor CMFB, constant-gm bias with start-up and power-down), built from the project's own primitives.
+
+Every layout is drawn by Python generators with laygo2 on our own grids, from templates written in klayout.db against a rule table per kit. No kit PCell, macro or cell is copied or instanced. Schematic netlists are rendered by Jinja2 from the generators' parameters, apart from the layout.
+
+## Set-up and use
+
+On a fresh machine these two commands do all the set-up:
+
+```
+make          # builds every layout and netlist of both kits into build/
+make check    # runs the unit tests and both sign-off runs, then prints signoff/pending
+```
+
+`make netlists` copies freshly rendered schematics into netlist/, where they are committed. `make bench` prints the wall time of the layout build and of each sign-off run.
+
+## Tools
+
+The project needs these tools on PATH: `signoff` (the sign-off command), Magic, Netgen, KLayout and ngspice, with the kits under `$PDK_ROOT` (sky130A and ihp-sg13g2), and Python 3.11 for the virtual environment that `make` creates in build/venv.
+
+`signoff run signoff/ota_sky130.toml` and `signoff run signoff/ota_sg13g2.toml` judge the design. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and `make check` fails on SIGNOFF FAIL or ERROR.
+
+## Contents
+
+| path | contents |
+|---|---|
+| satin_loom/kits | rule tables, layers and device names of each kit |
+| satin_loom/layout | klayout.db templates, the laygo2 builder and the export of a laygo2 design to klayout.db |
+| satin_loom/primitives | ABBA input pair and guard rings |
+| satin_loom/netlist | Jinja2 schematic templates |
+| netlist/ | committed schematics, one folder per kit |
+| signoff/ | sign-off configurations, locked limits and the list of open items |
+| doc/ | design review table and design notes |
+| tests/ | unit tests |
+
+## Signed-off cells
+
+| cell | kit | device | finger W x L (um) | fingers a side | rows |
+|---|---|---|---|---|---|
+| pair_input_sky130 | SKY130 | nfet_01v8_lvt | 5 x 0.35 | 16 | 2 |
+| pair_small_n_sky130 | SKY130 | nfet_01v8_lvt | 1 x 0.35 | 4 | 1 |
+| pair_small_p_sky130 | SKY130 | pfet_01v8 | 1 x 0.5 | 8 | 2 |
+| pair_input_sg13g2 | IHP SG13G2 | sg13_lv_nmos | 2.5 x 0.25 | 16 | 2 |
+| pair_small_n_sg13g2 | IHP SG13G2 | sg13_lv_nmos | 0.5 x 0.13 | 4 | 1 |
+| pair_small_p_sg13g2 | IHP SG13G2 | sg13_lv_pmos | 1 x 0.25 | 8 | 2 |
+
+The input pairs are sized for the settling budget of the plan, about 2.3 mS of gm at a gm/Id near 20, so some 115 uA a side. On SKY130 nfet_01v8_lvt reaches a gm/Id of 20 at 1.4 uA/um with L = 0.35 um, which gives 80 um. On IHP the pair takes the 40 um at L = 0.25 um of the settling study.
