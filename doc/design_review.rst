@@ -7,12 +7,16 @@ must catch it. DR1 to DR13 come from the first review of the plan and DR14 to
 DR18 from the second. The calculations and runs behind DR14 to DR18 are in
 ``doc/notes/second_review.rst``.
 
-The repository holds the kit rule tables, the locked limits of both sign-off
-configurations and the list of open items. Nothing of the OTA, its CMFB, its
-bias generator, the sizing code, the benches, the layout checks or the planted
-faults is built yet, so no row below is covered by a test or run yet and every
-row reads "not built yet". A row changes state only when its covering test or
-run exists and passes on both kits.
+So far the project holds the kit rule tables, the layout templates and their
+export, the guard rings and the ABBA input pair, signed off for DRC, LVS and
+extraction on both kits. Nothing that a row below names is built yet (the OTA,
+its CMFB and bias, the sizing code, the benches, the model, the layout checks
+and the planted faults), so every row reads "not built yet". A row changes state
+only when its covering test or run exists and passes on both kits. DR16 and DR17
+are also rows of the project's own sign-off configurations
+(``release_after_pd`` and ``phase_margin_phase1``), open until their benches
+exist, and the rules of DR14 to DR18 stand in the reasons of the open items
+they bear on.
 
 .. list-table::
    :header-rows: 1

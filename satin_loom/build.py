@@ -19,8 +19,7 @@ def build(kit_name, out):
     spice.mkdir(parents=True, exist_ok=True)
     for params in PAIRS[kit.name]:
         start = time.perf_counter()
-        builder = abba_pair.generate(params)
-        builder.write(gds / f"{params.cell_name()}.gds")
+        abba_pair.generate(params).write(gds / f"{params.cell_name()}.gds")
         (spice / f"{params.cell_name()}.spice").write_text(render_pair(params))
         print(f"{kit.name} {params.cell_name()}: {time.perf_counter() - start:.2f} s")
 

@@ -35,3 +35,4 @@ def render_pair(params):
         rows=params.rows,
         dummy_fingers=2 * 2 * params.dummies * params.rows,
     )
+

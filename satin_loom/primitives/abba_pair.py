@@ -4,7 +4,7 @@ from dataclasses import asdict, dataclass
 
 from ..kits import get_kit
 from ..layout.builder import Builder
-from ..layout.templates import draw_mos_unit, draw_via, mos_geometry, tap_width, via_pads
+from ..layout.templates import draw_mos_unit, draw_via, draw_via_stack, mos_geometry, tap_width, via_pads
 from .guard_ring import draw_ring
 from .params import ParameterError, check_count, check_grid, check_kind, check_range
 
@@ -94,8 +94,13 @@ def generate(params):
     axis = (top + source_drain["DB"] - bus_half) / 2
 
     # GATE BUSES OVER EACH ROW
-    gate_y = {"A": g.gate_pad[1][1] + kit.rule("met2_space") + bus_half}
-    gate_y["B"] = gate_y["A"] + bus_pitch
+    near = g.gate_pad[1][1] + kit.rule("met2_space") + bus_half
+    far = near + bus_pitch
+
+    # The second row takes the gate buses in the other order, so that A and B each have
+    # one near and one far bus and their gate wiring matches.
+    def gate_bus(letter, row):
+        return near if (letter == "A") == (row == 0) else far
 
     def mirror(y, row):
         return y if row == 0 else 2 * axis - y
@@ -134,9 +139,9 @@ def generate(params):
                 continue
             half = g.gate_pad[0]
             y0 = mirror(g.gate_pad[1][0], row)
-            y1 = mirror(gate_y[letter] + l1y, row)
+            y1 = mirror(gate_bus(letter, row) + l1y, row)
             builder.rect("met1", gate_x - half, y0, gate_x + half, y1)
-            _via(builder, gate_x, mirror(gate_y[letter], row))
+            _via(builder, gate_x, mirror(gate_bus(letter, row), row))
 
     # BUS BARS
     column_x0, column_x1 = 0.0, row_width
@@ -145,7 +150,7 @@ def generate(params):
         builder.pin(net, "met2", column_x0 - u1x, y - bus_half, column_x0 + u1x, y + bus_half)
     for row in range(params.rows):
         for letter in "AB":
-            y = mirror(gate_y[letter], row)
+            y = mirror(gate_bus(letter, row), row)
             x0 = gate_x0 if letter == "A" else -extension
             x1 = gate_x1 if letter == "B" else row_width + extension
             builder.rect("met2", x0, y - bus_half, x1, y + bus_half)
@@ -154,7 +159,7 @@ def generate(params):
     if params.rows == 2:
         for letter in "AB":
             x = connector[letter]
-            y_top, y_bottom = gate_y[letter], mirror(gate_y[letter], 1)
+            y_top, y_bottom = gate_bus(letter, 0), mirror(gate_bus(letter, 1), 1)
             _via(builder, x, y_top)
             _via(builder, x, y_bottom)
             half = kit.rule("met1_width") / 2 if l1x < kit.rule("met1_width") / 2 else l1x
@@ -176,7 +181,7 @@ def generate(params):
         builder.rect("lvt", *_grown(diff_box, kit.rule("lvt_gate_enclosure")))
 
     # RING
-    top_y = gate_y["B"] + bus_half
+    top_y = far + bus_half
     bottom_y = mirror(top_y, 1) if params.rows == 2 else source_drain["DB"] - bus_half
     inner = [min(implant_box[0], gate_x0 - l1x), min(implant_box[1], bottom_y),
              max(implant_box[2], gate_x1 + l1x), max(implant_box[3], top_y)]
@@ -187,7 +192,12 @@ def generate(params):
     kind = "substrate" if params.polarity == "nmos" else "nwell"
     outer = draw_ring(builder, kind, tuple(inner))
     t = tap_width(kit)
-    builder.pin("B", "met1", outer[0] + t, outer[3] - t, outer[0] + 3 * t, outer[3])
+    stack = builder.template("via_stack_met3", lambda canvas: draw_via_stack(canvas, 0.0, 0.0, "met3"))
+    (sx0, sy0), (sx1, sy1) = stack.bbox()
+    x, y = kit.snap(outer[0] + 4 * t), kit.snap(outer[3] - t / 2)
+    builder.place_at(stack, x - (sx1 - sx0) / 2000, y - (sy1 - sy0) / 2000)
+    half = kit.rule("met3_width") / 2
+    builder.pin("B", "met3", x - half, y - half, x + half, y + half)
 
     # DUMMY GATES TO THE RING
     for x, row in dummy_gates:

@@ -1,8 +1,10 @@
 """Closed substrate (p-tap) and n-well (n-tap) guard rings."""
 
+from dataclasses import dataclass
+
 from ..kits import get_kit
 from ..layout.builder import Builder
-from ..layout.templates import draw_tap_row, tap_width
+from ..layout.templates import draw_tap_row, draw_via_stack, tap_width
 from .params import check_kind, check_range
 
 KINDS = ("substrate", "nwell")
@@ -44,15 +46,38 @@ def _code(value):
 
 
 def guard_ring(kit_name, kind, inner_width, inner_height, name=None):
-    """A ring alone around an empty box, labelled with its net, as a Builder ready to write."""
+    """A ring alone around an empty box, its net brought up a via stack to met3 and labelled there."""
     kit = get_kit(kit_name)
     check_kind("kind", kind, KINDS)
     check_range("inner_width", inner_width, 1.0, 500.0, "um")
     check_range("inner_height", inner_height, 1.0, 500.0, "um")
-    name = name or f"ring_{kind}_{_code(inner_width)}x{_code(inner_height)}"
+    name = name or RingParams(kit_name, kind, inner_width, inner_height).cell_name()
     builder = Builder(kit, name)
-    x0, y0, x1, y1 = draw_ring(builder, kind, (0.0, 0.0, inner_width, inner_height))
+    x0, y0, x1, y1 = draw_ring(builder, kind, (0.0, 0.0, kit.snap(inner_width), kit.snap(inner_height)))
     t = tap_width(kit)
-    net = "VSS" if kind == "substrate" else "VDD"
-    builder.pin(net, "met1", x0 + t, y1 - t, x1 - t, y1)
+    stack = builder.template("via_stack_met3", lambda canvas: draw_via_stack(canvas, 0.0, 0.0, "met3"))
+    (sx0, sy0), (sx1, sy1) = stack.bbox()
+    x, y = kit.snap((x0 + x1) / 2), kit.snap(y1 - t / 2)
+    builder.place_at(stack, x - (sx1 - sx0) / 2000, y - (sy1 - sy0) / 2000)
+    half = kit.rule("met3_width") / 2
+    builder.pin(RING_NET[kind], "met3", x - half, y - half, x + half, y + half)
     return builder
+
+
+RING_NET = {"substrate": "VSS", "nwell": "VDD"}
+
+
+@dataclass(frozen=True)
+class RingParams:
+    kit: str
+    kind: str
+    inner_width: float  # um
+    inner_height: float  # um
+    name: str = ""
+
+    def cell_name(self):
+        return self.name or f"ring_{self.kind}_{_code(self.inner_width)}x{_code(self.inner_height)}"
+
+
+def generate(params):
+    return guard_ring(params.kit, params.kind, params.inner_width, params.inner_height, params.cell_name())
