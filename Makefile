@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 KITS := sky130 sg13g2
 
-.PHONY: all layouts netlists check test signoff bench clean
+.PHONY: all layouts netlists check test signoff bench characterise clean
 
 all: layouts
 
@@ -41,6 +41,13 @@ bench: $(VENV)/installed
 	for kit in $(KITS); do \
 	  echo -n "signoff run ota_$$kit: "; { time signoff run signoff/ota_$$kit.toml >/dev/null; } 2>&1; \
 	done
+
+# Input pair gm at the budget current, every corner, on the extracted netlist (not a sign-off)
+characterise: layouts
+	for kit in $(KITS); do for corner in tt ss_hot ss_cold ff_hot ff_cold; do \
+	  out=$$(signoff sim signoff/ota_$$kit.toml pair --corner $$corner) || exit 1; \
+	  echo "$$out" | grep '^pair' | sed "s/^/$$kit /"; \
+	done; done | tee build/characterise.txt
 
 clean:
 	rm -rf build spec

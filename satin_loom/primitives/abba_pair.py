@@ -90,7 +90,8 @@ def generate(params):
     bus_half = max(u1y, kit.rule("met2_width") / 2)
     bus_pitch = 2 * bus_half + kit.rule("met2_space")
     top = min(g.column.met1[0], g.poly_bottom) - kit.rule("met1_space")
-    source_drain = {"S": top - bus_half, "DA": top - bus_half - bus_pitch, "DB": top - bus_half - 2 * bus_pitch}
+    # The source bus runs between the drain buses, so that both drains couple to it alike.
+    source_drain = {"DA": top - bus_half, "S": top - bus_half - bus_pitch, "DB": top - bus_half - 2 * bus_pitch}
     axis = (top + source_drain["DB"] - bus_half) / 2
 
     # GATE BUSES OVER EACH ROW
@@ -194,7 +195,7 @@ def generate(params):
     t = tap_width(kit)
     stack = builder.template("via_stack_met3", lambda canvas: draw_via_stack(canvas, 0.0, 0.0, "met3"))
     (sx0, sy0), (sx1, sy1) = stack.bbox()
-    x, y = kit.snap(outer[0] + 4 * t), kit.snap(outer[3] - t / 2)
+    x, y = kit.snap((outer[0] + outer[2]) / 2), kit.snap(outer[3] - t / 2)
     builder.place_at(stack, x - (sx1 - sx0) / 2000, y - (sy1 - sy0) / 2000)
     half = kit.rule("met3_width") / 2
     builder.pin("B", "met3", x - half, y - half, x + half, y + half)

@@ -1,0 +1,156 @@
+Input pair
+==========
+
+The OTA's input pair is drawn by ``satin_loom/primitives/abba_pair.py`` as a
+row of two-finger units in ABBA order, with dummy units at both row ends, inside
+the guard ring of its polarity. Each unit has a drain column between two source
+columns and its two gates joined by poly over the drain, so neighbouring units
+share their source columns. The dummies have every column on the source net and
+their gates on the ring net, so they are off.
+
+With two rows, the second row is the mirror image of the first across the
+drain and source buses they share. ABBA reads the same both ways, so a drain
+column of one row meets a drain of the same net in the other row, and the
+stripes of both rows land on one set of buses. The source bus runs between the
+two drain buses. The gate buses lie outside the rows, one pair per row, and the
+second row takes them in the other order, so that each gate has one near and
+one far bus. Side straps on met1 join the two buses of each gate.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - function
+   * - GA, GB
+     - met2
+     - gates of devices A and B
+   * - DA, DB
+     - met2
+     - drains of devices A and B
+   * - S
+     - met2
+     - common source
+   * - B
+     - met3, through a via stack on the ring
+     - ring and body (substrate for NMOS, n-well for PMOS)
+
+Size of the input pairs
+-----------------------
+
+The settling budget of the plan asks for about 2.3 mS of gm at a gm/Id near
+20, so about 115 uA a side. We take L = 0.35 um on SKY130 (nfet_01v8_lvt) and
+L = 0.25 um on IHP (sg13_lv_nmos), as in the plan's settling studies.
+
+* SKY130: 16 fingers of 5 um (80 um) give 2.29 mS at tt, a gm/Id of 19.9.
+* IHP: the plan's study used 40 um, which gives only 2.04 mS at tt (gm/Id 17.7).
+  We take 16 fingers of 3.75 um (60 um), which gives 2.31 mS (gm/Id 20.1).
+
+The IHP width was chosen from ``input_pair_width_sg13.sp`` (one device of 16
+fingers at 115 uA, the source held by an ideal current source, VCMI 0.55 V and
+the drain at 0.75 V). With Cs = Ci = 0.6 pF and the gate capacitance as the
+only input capacitance, the feedback factor and its product with gm at 85 C
+come out as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - width
+     - gm at 27 C
+     - gm at 85 C
+     - Cgg at 85 C
+     - feedback factor
+     - gm times feedback factor at 85 C
+   * - 40 um
+     - 2.04 mS
+     - 1.79 mS
+     - 77 fF
+     - 0.470
+     - 0.840 mS
+   * - 60 um
+     - 2.31 mS
+     - 2.02 mS
+     - 108 fF
+     - 0.459
+     - 0.926 mS
+   * - 80 um
+     - 2.51 mS
+     - 2.18 mS
+     - 139 fF
+     - 0.449
+     - 0.976 mS
+
+The product still grows past 60 um, because the gate capacitance is small
+against Cs + Ci. So the sizing code, which is not written yet, must search the
+width together with the drain and wiring capacitance that the table leaves out.
+On SKY130, ``input_pair_cgg_sky130.sp`` gives 164 fF at 80 um, a feedback
+factor of 0.440.
+
+Characterisation after extraction
+---------------------------------
+
+``make characterise`` runs the ``pair`` bench (``benches/<kit>/pair_gm.sp``)
+with ``signoff sim`` at every corner on the extracted input pair. Both gates sit
+at VCMI (0.8 V on SKY130, 0.55 V on IHP) with a differential step of 2 mV, the
+drains are held 0.3 V (SKY130) or 0.2 V (IHP) above VCMI, and an ideal 230 uA
+tail feeds the common source. The body is at ground, so the body effect is
+included. No sign-off row uses the bench, so ``signoff run`` does not run it.
+The figures below are from ``make characterise`` on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SKY130 gm
+     - SKY130 gm/Id
+     - IHP gm
+     - IHP gm/Id
+   * - tt
+     - 2.29 mS
+     - 19.9
+     - 2.31 mS
+     - 20.1
+   * - ss_hot
+     - 2.02 mS
+     - 17.5
+     - 2.04 mS
+     - 17.7
+   * - ss_cold
+     - 2.61 mS
+     - 22.7
+     - 2.77 mS
+     - 24.1
+   * - ff_hot
+     - 2.05 mS
+     - 17.8
+     - 2.02 mS
+     - 17.6
+   * - ff_cold
+     - 2.65 mS
+     - 23.0
+     - 2.72 mS
+     - 23.7
+
+At the hot corners gm falls by about 12 %, so 2.3 mS there needs about 130 uA a
+side, which is the plan's supply budget of 235 to 280 uA of tail.
+
+Two other computations check the bench. A unit test replaces the pair with two
+ideal transconductors of 2 mS and 0.5 mS and reads them back within 0.1 %, and
+reads -2 mS when their drains are swapped. At tt the bench's 2.3138 mS on the
+extracted IHP pair equals the device's own gm in ``input_pair_width_sg13.sp``
+(2.3138 mS), and on SKY130 the bench's 2.288 mS lies 0.2 % under the device's
+2.294 mS in ``input_pair_cgg_sky130.sp``, whose source sits at a slightly
+different voltage.
+
+Wiring after extraction
+-----------------------
+
+The wiring capacitances of the extracted input pairs (``signoff run`` on
+2026-12-20, build/signoff/ota_<kit>/netlists) are balanced between the two
+sides. On SKY130 DA and DB each couple 11.97 fF to S and 0.18 fF to the body,
+and GA and GB couple 4.88 fF and 4.58 fF to the body. On IHP the drains couple
+9.73 fF each to S, and the gates 5.98 fF and 5.76 fF to the body. The gate
+difference of about 0.3 fF is under 0.3 % of the gate capacitance.

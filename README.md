@@ -13,7 +13,7 @@ make          # builds every layout and netlist of both kits into build/
 make check    # runs the unit tests and both sign-off runs, then prints signoff/pending
 ```
 
-`make netlists` copies freshly rendered schematics into netlist/, where they are committed. `make bench` prints the wall time of the layout build and of each sign-off run.
+`make netlists` copies freshly rendered schematics into netlist/, where they are committed. `make bench` prints the wall time of the layout build and of each sign-off run, and `make characterise` prints the input pairs' gm at every corner.
 
 ## Tools
 
@@ -42,11 +42,11 @@ The project needs these tools on PATH: `signoff` (the sign-off command), Magic, 
 | pair_small_n_sky130 | SKY130 | nfet_01v8_lvt | 1 x 0.35 | 4 | 1 |
 | pair_small_p_sky130 | SKY130 | pfet_01v8 | 1 x 0.5 | 8 | 2 |
 | pair_wide_p_sky130 | SKY130 | pfet_01v8_lvt | 2 x 0.35 | 4 | 1 |
-| pair_input_sg13g2 | IHP SG13G2 | sg13_lv_nmos | 2.5 x 0.25 | 16 | 2 |
+| pair_input_sg13g2 | IHP SG13G2 | sg13_lv_nmos | 3.75 x 0.25 | 16 | 2 |
 | pair_small_n_sg13g2 | IHP SG13G2 | sg13_lv_nmos | 0.5 x 0.13 | 4 | 1 |
 | pair_small_p_sg13g2 | IHP SG13G2 | sg13_lv_pmos | 1 x 0.25 | 8 | 2 |
 | pair_wide_p_sg13g2 | IHP SG13G2 | sg13_lv_pmos | 2 x 0.5 | 4 | 1 |
 
 Every pair sits in the closed guard ring of its polarity (a p-tap ring for NMOS, an n-tap ring in n-well for PMOS), with its ports GA, GB, DA, DB and S labelled on met2 and the ring net B taken up a via stack to met3. Two-row pairs stack the second ABBA row as the mirror image of the first across the shared drain and source buses, and the second row takes the gate buses in the other order so that both gates see the same wiring.
 
-The input pairs are sized for the settling budget of the plan, about 2.3 mS of gm at a gm/Id near 20, so some 115 uA a side. On SKY130 nfet_01v8_lvt reaches a gm/Id of 20 at 1.4 uA/um with L = 0.35 um, which gives 80 um. On IHP the pair takes the 40 um at L = 0.25 um of the settling study.
+The input pairs are sized for the settling budget of the plan, about 2.3 mS of gm at a gm/Id near 20, so some 115 uA a side. On SKY130 nfet_01v8_lvt reaches a gm/Id of 20 at 1.4 uA/um with L = 0.35 um, which gives 80 um. On IHP sg13_lv_nmos at L = 0.25 um needs 60 um for the same gm/Id. doc/notes/input_pair.rst gives the reasons and the gm of the extracted pairs at every corner, which `make characterise` measures.
