@@ -1,6 +1,6 @@
 """Rule tables, layers, device names and grids of the two kits."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 
 class KitError(ValueError):
@@ -24,8 +24,6 @@ class Kit:
     local_interconnect: bool  # sky130 li1 sits between contacts and met1
     vdd: float
     grid: float  # manufacturing grid
-    placement_pitch: float = field(default=0.0)
-    routing_pitch: dict = field(default_factory=dict)
 
     def rule(self, key):
         return self.rules[key].value

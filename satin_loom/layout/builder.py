@@ -2,7 +2,6 @@
 
 import klayout.db as kdb
 from laygo2.object.database import Design
-from laygo2.object.grid import OneDimGrid, PlacementGrid
 from laygo2.object.physical import Pin, Rect
 
 from .draw import Canvas, new_layout, to_dbu
@@ -19,7 +18,11 @@ class Builder:
         self.count = 0
 
     def template(self, key, draw, box=None, pins=None):
-        """The template named key, drawn once by draw(canvas); box (um) is its placement box."""
+        """The template named key, drawn once by draw(canvas); box (um) is its placement box.
+
+        A box of (0, 0, 0, 0) keeps the cell's own origin as the placement point, which
+        is how a routing grid expects its vias.
+        """
         if key not in self.templates:
             cell = self.layout.create_cell(key)
             draw(Canvas(self.layout, cell, self.kit))
@@ -30,18 +33,10 @@ class Builder:
             self.templates[key] = native_template(cell, pin_boxes, libname=self.name, bbox=placement)
         return self.templates[key]
 
-    def grid(self, name, pitch_x, pitch_y, x0=0.0, y0=0.0):
-        """A placement grid with one point per pitch, offset by (x0, y0)."""
-        gx = OneDimGrid(name=f"{name}_x", scope=[0, to_dbu(pitch_x)], elements=[0])
-        gy = OneDimGrid(name=f"{name}_y", scope=[0, to_dbu(pitch_y)], elements=[0])
-        return PlacementGrid(name=name, vgrid=gx, hgrid=gy), (to_dbu(x0), to_dbu(y0))
-
     def place(self, template, grid, mn, transform="R0"):
-        placement, origin = grid
         self.count += 1
         instance = template.generate(name=f"I{self.count}", transform=transform)
-        self.design.place(instance, placement, mn=list(mn))
-        instance.xy = [instance.xy[0] + origin[0], instance.xy[1] + origin[1]]
+        self.design.place(instance, grid, mn=list(mn))
         return instance
 
     def place_at(self, template, x, y, transform="R0"):
@@ -50,6 +45,20 @@ class Builder:
         instance.xy = [to_dbu(x), to_dbu(y)]
         self.design.append(instance)
         return instance
+
+    def route(self, grid, mn, via_tag=None):
+        """Wires (and vias where via_tag says) along grid points mn, named like the rest."""
+        objects = grid.route(mn=[list(point) for point in mn], via_tag=via_tag)
+        for obj in objects if isinstance(objects, list) else [objects]:
+            self.count += 1
+            obj.name = f"W{self.count}"
+            self.design.append(obj)
+
+    def via(self, grid, mn):
+        self.count += 1
+        instance = grid.via(mn=list(mn))
+        instance.name = f"V{self.count}"
+        self.design.append(instance)
 
     def rect(self, layer, x0, y0, x1, y1):
         self.count += 1

@@ -36,11 +36,6 @@ class Canvas:
         self.cell.shapes(self.layer_index(name)).insert(box)
         return box
 
-    def label(self, metal, text, x, y):
-        layer, datatype = self.kit.labels[metal]
-        index = self.layout.layer(layer, datatype)
-        self.cell.shapes(index).insert(kdb.Text(text, kdb.Trans(to_dbu(x), to_dbu(y))))
-
 
 def cut_count(length, size, space, enclosure):
     """How many cuts of one size fit in a length with an end enclosure on both ends."""

@@ -1,7 +1,7 @@
 """Templates drawn in klayout.db from the rule table of one kit."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .draw import Canvas, cut_positions
 
@@ -105,7 +105,7 @@ def draw_column(canvas, x, stack):
 
 
 def gate_contact(canvas, x, y):
-    """A poly contact whose lower edge is at y, with li1 (sky130) and a met1 pad; returns the pad's y span."""
+    """A poly contact whose lower edge is at y, with li1, npc and an mcon on sky130."""
     kit = canvas.kit
     size = kit.rule("contact_size")
     canvas.box("contact", x - size / 2, y, x + size / 2, y + size)
@@ -116,12 +116,6 @@ def gate_contact(canvas, x, y):
         canvas.box("npc", x - size / 2 - enclosure, y - enclosure, x + size / 2 + enclosure, y + size + enclosure)
         mcon = kit.rule("mcon_size")
         canvas.box("mcon", x - mcon / 2, y, x + mcon / 2, y + mcon)
-        half_x = _up(kit, mcon / 2 + kit.rule("met1_mcon_enclosure"))
-        end = kit.rule("met1_mcon_enclosure_end")
-        return half_x, (y - end, y + mcon + end)
-    half_x = _up(kit, size / 2 + kit.rule("met1_contact_enclosure_end"))
-    end = kit.rule("met1_contact_enclosure_end")
-    return half_x, (y - end, y + size + end)
 
 
 # MOS UNIT
@@ -149,9 +143,15 @@ def mos_geometry(kit, width, length):
     size = kit.rule("contact_size")
     gate_space = kit.rule("contact_gate_space")
     column = column_stack(kit, 0.0, width, kit.rule("diff_contact_enclosure_end"))
+
+    # One met1 width serves the source and drain stripes and the gate pads, so that all
+    # of them are wires of one routing track.
+    track_half = max(column.met1_half_width, _pad_span(kit, 0.0)[0])
+    column = replace(column, met1_half_width=track_half)
+    via_half = via_pads(kit, "met1", "met2")[1][0][0]
     pitch = length + 2 * gate_space + size
     pitch = max(pitch, length + kit.rule("poly_space"))
-    pitch = max(pitch, 2 * column.met1_half_width + kit.rule("met1_space"))
+    pitch = max(pitch, track_half + max(track_half, via_half) + kit.rule("met1_space"))
     if kit.local_interconnect:
         pitch = max(pitch, max(size, kit.rule("local_width")) + kit.rule("local_space"))
     pitch = _even(kit, pitch)
@@ -169,9 +169,9 @@ def mos_geometry(kit, width, length):
     else:
         y = max(y, column.met1[1] + kit.rule("met1_space") + kit.rule("met1_contact_enclosure_end"))
     y = _up(kit, y)
-    pad_half, pad_y = _pad_span(kit, y)
+    pad_y = _pad_span(kit, y)[1]
     poly_top = y + size + enclosure
-    return MosGeometry(kit, width, length, pitch, column, y, poly_top, (pad_half, pad_y),
+    return MosGeometry(kit, width, length, pitch, column, y, poly_top, (track_half, pad_y),
                        -kit.rule("poly_endcap"))
 
 
@@ -215,7 +215,8 @@ def draw_mos_unit(canvas, geometry):
     bridge_x0 = min(p / 2 - half_length, p - size / 2 - side)
     bridge_x1 = max(3 * p / 2 + half_length, p + size / 2 + side)
     canvas.box("poly", bridge_x0, g.gate_contact_y - enclosure, bridge_x1, g.poly_top)
-    half_x, pad_y = gate_contact(canvas, p, g.gate_contact_y)
+    gate_contact(canvas, p, g.gate_contact_y)
+    half_x, pad_y = g.gate_pad
     canvas.box("met1", p - half_x, pad_y[0], p + half_x, pad_y[1])
 
 

@@ -26,7 +26,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command), Magic, 
 | path | contents |
 |---|---|
 | satin_loom/kits | rule tables, layers and device names of each kit |
-| satin_loom/layout | klayout.db templates, the laygo2 builder and the export of a laygo2 design to klayout.db |
+| satin_loom/layout | klayout.db templates, laygo2 grids built from the rule tables, the builder and the export of a laygo2 design to klayout.db |
 | satin_loom/primitives | ABBA input pair and guard rings |
 | satin_loom/netlist | Jinja2 schematic templates |
 | netlist/ | committed schematics, one folder per kit |
