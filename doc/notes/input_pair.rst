@@ -149,8 +149,10 @@ Wiring after extraction
 -----------------------
 
 The wiring capacitances of the extracted input pairs (``signoff run`` on
-2026-12-20, build/signoff/ota_<kit>/netlists) are balanced between the two
-sides. On SKY130 DA and DB each couple 11.97 fF to S and 0.18 fF to the body,
-and GA and GB couple 4.88 fF and 4.58 fF to the body. On IHP the drains couple
-9.73 fF each to S, and the gates 5.98 fF and 5.76 fF to the body. The gate
-difference of about 0.3 fF is under 0.3 % of the gate capacitance.
+2026-12-20, build/signoff/ota_<kit>/netlists) are balanced between the drains.
+On SKY130 DA and DB each couple 11.95 fF to S and 0.18 fF to the body, and on
+IHP 11.43 fF to S and 0.48 fF to the body. The gates couple 4.91 fF (GA) and
+4.64 fF (GB) to the body on SKY130, and 6.33 fF and 6.12 fF on IHP. The
+difference of about 0.25 fF is under 0.2 % of the gate capacitance. ABBA puts
+the A units next to the dummies, whose gate straps run up to the ring, which is
+the likely source. It was not traced further.
