@@ -11,12 +11,14 @@ PAIRS = {
         PairParams("sky130", "nmos", 1.0, 0.35, 4, dummies=1, rows=1, flavour="lvt", name="pair_small_n_sky130"),
         PairParams("sky130", "pmos", 1.0, 0.5, 8, dummies=1, rows=2, name="pair_small_p_sky130"),
         PairParams("sky130", "pmos", 2.0, 0.35, 4, dummies=2, rows=1, flavour="lvt", name="pair_wide_p_sky130"),
+        PairParams("sky130", "nmos", 0.42, 0.15, 4, dummies=0, rows=1, name="pair_least_n_sky130"),
     ],
     "sg13g2": [
         PairParams("sg13g2", "nmos", 3.75, 0.25, 16, dummies=1, rows=2, name="pair_input_sg13g2"),
         PairParams("sg13g2", "nmos", 0.5, 0.13, 4, dummies=1, rows=1, name="pair_small_n_sg13g2"),
         PairParams("sg13g2", "pmos", 1.0, 0.25, 8, dummies=1, rows=2, name="pair_small_p_sg13g2"),
         PairParams("sg13g2", "pmos", 2.0, 0.5, 4, dummies=2, rows=1, name="pair_wide_p_sg13g2"),
+        PairParams("sg13g2", "pmos", 0.3, 0.13, 8, dummies=0, rows=2, name="pair_least_p_sg13g2"),
     ],
 }
 

@@ -1,7 +1,7 @@
 import pytest
 
 from satin_loom.kits import KitError, get_kit
-from satin_loom.primitives.abba_pair import PairParams, check, generate, unit_order
+from satin_loom.primitives.abba_pair import PairParams, check, generate, least_width, unit_order
 from satin_loom.primitives.params import ParameterError
 
 
@@ -25,7 +25,7 @@ def test_unknown_kit_is_refused():
 def test_width_and_length_limits(kit, polarity, flavour):
     k = get_kit(kit)
     model = k.device(polarity, flavour)
-    least_w, least_l = k.min_width(model), k.min_length(model)
+    least_w, least_l = least_width(k, model), k.min_length(model)
     base = dict(kit=kit, polarity=polarity, flavour=flavour)
     check(pair(width=least_w, length=least_l, **base))
     with pytest.raises(ParameterError, match=r"^width: .* allowed: "):
@@ -86,3 +86,18 @@ def test_unit_order():
     assert unit_order(pair(fingers=4, dummies=1)) == ["DABBAD"]
     assert unit_order(pair(fingers=8, dummies=0)) == ["ABBAABBA"]
     assert unit_order(pair(fingers=8, dummies=2, rows=2)) == ["DDABBADD", "DDABBADD"]
+
+
+def test_least_width_holds_a_contact():
+    assert least_width(get_kit("sky130"), "sky130_fd_pr__nfet_01v8_lvt") == 0.42
+    assert least_width(get_kit("sg13g2"), "sg13_lv_nmos") == 0.30
+
+
+def test_diffusion_beyond_the_latch_up_distance_is_refused():
+    # 64 fingers of L = 1 um make rows about 46 um long, so the ring above and below is the nearer one
+    generate(pair(width=12.8, length=1.0, fingers=64, rows=2))
+    with pytest.raises(ParameterError, match=r"^width: 13.0 um fingers in 2 row\(s\) put diffusion 15.04 um "
+                                             r"from the ring's contacts; LU.2 allows under 15.0 um"):
+        generate(pair(width=13.0, length=1.0, fingers=64, rows=2))
+    with pytest.raises(ParameterError, match=r"LU.a allows under 20.0 um"):
+        generate(pair(kit="sg13g2", polarity="pmos", width=20.0, length=1.0, fingers=64, rows=2))

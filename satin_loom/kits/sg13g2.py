@@ -94,6 +94,8 @@ RULES = {
     "implant_width": Rule(0.31, "pSD.a"),
     "implant_space": Rule(0.31, "pSD.b"),
     "implant_area": Rule(0.25, "pSD.k"),
+    "ptap_distance": Rule(20.0, "LU.b"),
+    "ntap_distance": Rule(20.0, "LU.a"),
 }
 
 DEVICES = {

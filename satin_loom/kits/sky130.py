@@ -115,6 +115,8 @@ RULES = {
     "lvt_gate_space": Rule(0.18, "lvtn.3a"),
     "lvt_pdiff_space": Rule(0.235, "lvtn.3b"),
     "lvt_area": Rule(0.265, "lvtn.13"),
+    "ptap_distance": Rule(15.0, "LU.2"),
+    "ntap_distance": Rule(15.0, "LU.3"),
 }
 
 DEVICES = {

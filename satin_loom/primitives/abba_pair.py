@@ -37,6 +37,12 @@ class PairParams:
         return f"abba_{self.polarity}_{self.flavour}_w{w}_l{l}_f{self.fingers}_r{self.rows}"
 
 
+def least_width(kit, model):
+    """The kit's least width, or the least that holds a contact column, whichever is wider."""
+    contacted = kit.rule("contact_size") + 2 * kit.rule("diff_contact_enclosure_end")
+    return round(max(kit.min_width(model), contacted), 6)
+
+
 def check(params):
     """Refuse bad parameters before anything is drawn; returns the kit and model."""
     kit = get_kit(params.kit)
@@ -44,7 +50,7 @@ def check(params):
     flavours = sorted({f for p, f in kit.devices if p == params.polarity})
     check_kind("flavour", params.flavour, flavours)
     model = kit.device(params.polarity, params.flavour)
-    check_range("width", params.width, kit.min_width(model), MAX_WIDTH, "um")
+    check_range("width", params.width, least_width(kit, model), MAX_WIDTH, "um")
     check_range("length", params.length, kit.min_length(model), MAX_LENGTH, "um")
     check_grid("width", params.width, kit.grid)
     check_grid("length", params.length, 2 * kit.grid)
@@ -131,6 +137,7 @@ def generate(params):
              kit.snap(max(implant_box[2], x_high) + clearance), kit.snap(max(implant_box[3], y_top) + clearance))
     t = tap_width(kit)
     ring_y = [inner[3] + t / 2, inner[1] - t / 2]
+    _check_tap_distance(kit, params, diff_box, inner)
 
     # GRIDS
     placement = placement_grid("units", x_pitch=g.unit_width, y_tracks=[0.0, 2 * axis])
@@ -202,6 +209,33 @@ def generate(params):
         enclosure = kit.rule("nwell_ntap_enclosure")
         builder.rect("nwell", *_grown(outer, enclosure))
     return builder
+
+
+def _check_tap_distance(kit, params, diff, inner):
+    """Refuse a pair whose diffusion lies farther from its ring than the latch-up rule allows.
+
+    Magic measures the rule from the centre line of the tap contacts, so that is where the
+    distance is taken to.
+    """
+    ring = _grown(inner, tap_width(kit) / 2)
+    rows = [diff] if params.rows == 1 else [(diff[0], diff[1], diff[2], diff[1] + params.width),
+                                            (diff[0], diff[3] - params.width, diff[2], diff[3])]
+    farthest = 0.0
+    for x0, y0, x1, y1 in rows:
+        across = _reach(x0, x1, ring[0], ring[2])
+        up = _reach(y0, y1, ring[1], ring[3])
+        farthest = max(farthest, min(across, up))
+    rule = kit.rules["ptap_distance" if params.polarity == "nmos" else "ntap_distance"]
+    if farthest >= rule.value:
+        raise ParameterError(
+            f"width: {params.width} um fingers in {params.rows} row(s) put diffusion {farthest:.2f} um from "
+            f"the ring's contacts; {rule.name} allows under {rule.value} um, so use narrower fingers or one row")
+
+
+def _reach(low, high, edge_low, edge_high):
+    """Largest distance from a point in [low, high] to the nearer of two edges."""
+    middle = min(max((edge_low + edge_high) / 2, low), high)
+    return min(middle - edge_low, edge_high - middle)
 
 
 def _grown(box, margin):

@@ -42,10 +42,12 @@ The project needs these tools on PATH: `signoff` (the sign-off command), Magic, 
 | pair_small_n_sky130 | SKY130 | nfet_01v8_lvt | 1 x 0.35 | 4 | 1 |
 | pair_small_p_sky130 | SKY130 | pfet_01v8 | 1 x 0.5 | 8 | 2 |
 | pair_wide_p_sky130 | SKY130 | pfet_01v8_lvt | 2 x 0.35 | 4 | 1 |
+| pair_least_n_sky130 | SKY130 | nfet_01v8 | 0.42 x 0.15, no dummies | 4 | 1 |
 | pair_input_sg13g2 | IHP SG13G2 | sg13_lv_nmos | 3.75 x 0.25 | 16 | 2 |
 | pair_small_n_sg13g2 | IHP SG13G2 | sg13_lv_nmos | 0.5 x 0.13 | 4 | 1 |
 | pair_small_p_sg13g2 | IHP SG13G2 | sg13_lv_pmos | 1 x 0.25 | 8 | 2 |
 | pair_wide_p_sg13g2 | IHP SG13G2 | sg13_lv_pmos | 2 x 0.5 | 4 | 1 |
+| pair_least_p_sg13g2 | IHP SG13G2 | sg13_lv_pmos | 0.3 x 0.13, no dummies | 8 | 2 |
 
 Every pair sits in the closed guard ring of its polarity (a p-tap ring for NMOS, an n-tap ring in n-well for PMOS), with its ports GA, GB, DA, DB and S labelled on met2 and the ring net B taken up a via stack to met3. Two-row pairs stack the second ABBA row as the mirror image of the first across the shared drain and source buses, and the second row takes the gate buses in the other order so that both gates see the same wiring.
 
