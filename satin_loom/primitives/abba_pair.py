@@ -87,7 +87,7 @@ def generate(params):
     kit, _ = check(params)
     g = mos_geometry(kit, params.width, params.length)
     builder = Builder(kit, params.cell_name())
-    unit = builder.template(f"unit_w{int(params.width * 1000)}_l{int(params.length * 1000)}",
+    unit = builder.template(f"unit_w{round(params.width * 1000)}_l{round(params.length * 1000)}",
                             lambda canvas: draw_mos_unit(canvas, g), box=(0.0, 0.0, g.unit_width, params.width))
     via = builder.template("via1", lambda canvas: draw_via(canvas, "met1", 0.0, 0.0), box=(0.0, 0.0, 0.0, 0.0))
     rows = unit_order(params)
@@ -102,7 +102,7 @@ def generate(params):
     # The source bus runs between the drain buses, so that both drains couple to it alike.
     top = min(g.column.met1[0], g.poly_bottom) - kit.rule("met1_space") - bus_half
     bus = {"DA": top, "S": top - bus_pitch, "DB": top - 2 * bus_pitch}
-    axis = (top + bus_half + bus["DB"] - bus_half) / 2
+    axis = bus["S"]  # the second row mirrors the first about the source bus
     near = g.gate_pad[1][1] + kit.rule("met2_space") + bus_half
     far = near + bus_pitch
 
