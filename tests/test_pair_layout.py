@@ -37,6 +37,8 @@ def test_ports_are_labelled_on_metal_in_the_top_cell(params, tmp_path):
         region = kdb.Region(top.shapes(metal_layer))
         probe = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
         assert not (region & probe).is_empty(), f"label {net} is not on {metal}"
+        pins = kdb.Region(top.shapes(layout.find_layer(*kit.layers[f"{metal}_pin"])))
+        assert not (pins & probe).is_empty(), f"label {net} has no {metal} pin shape"
 
 
 @pytest.mark.parametrize("params", CASES, ids=lambda p: p.cell_name())

@@ -66,6 +66,9 @@ class Builder:
         self.design.append(Rect(xy=xy, layer=[layer, "drawing"], name=f"R{self.count}"))
 
     def pin(self, net, metal, x0, y0, x1, y1):
+        """A labelled port box; Magic takes a port only from the pin purpose, so the box goes there too."""
+        if f"{metal}_pin" in self.kit.layers:
+            self.rect(f"{metal}_pin", x0, y0, x1, y1)
         self.count += 1
         xy = [[to_dbu(min(x0, x1)), to_dbu(min(y0, y1))], [to_dbu(max(x0, x1)), to_dbu(max(y0, y1))]]
         self.design.append(Pin(xy=xy, layer=[metal, "pin"], netname=net, name=f"P{self.count}"))

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, replace
 
-from .draw import Canvas, cut_positions
+from .draw import cut_positions
 
 
 def _up(kit, value):
@@ -34,16 +34,15 @@ def via_pads(kit, lower, upper):
     return cut, pads
 
 
-def draw_via(canvas, lower, x, y, pads=True):
+def draw_via(canvas, lower, x, y):
     """One via cut from lower to the metal above, centred at (x, y), with its pads."""
     kit = canvas.kit
     upper = {"met1": "met2", "met2": "met3"}[lower]
     cut, ((lx, ly), (ux, uy)) = via_pads(kit, lower, upper)
     half = kit.rule(f"{cut}_size") / 2
     canvas.box(cut, x - half, y - half, x + half, y + half)
-    if pads:
-        canvas.box(lower, x - lx, y - ly, x + lx, y + ly)
-        canvas.box(upper, x - ux, y - uy, x + ux, y + uy)
+    canvas.box(lower, x - lx, y - ly, x + lx, y + ly)
+    canvas.box(upper, x - ux, y - uy, x + ux, y + uy)
 
 
 def draw_via_stack(canvas, x, y, top="met3"):
