@@ -38,6 +38,37 @@ Ports
      - met3, through a via stack on the ring
      - ring and body (substrate for NMOS, n-well for PMOS)
 
+Parameters
+----------
+
+The generator refuses a parameter outside its range with an error that names it,
+before anything is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - polarity, flavour
+     - nmos or pmos; standard, or lvt on SKY130
+   * - width of one finger
+     - the model's least width, or the least that holds a contact column
+       (0.30 um on IHP), up to 20 um, on the 5 nm grid
+   * - length
+     - the model's least length (0.35 um for pfet_01v8_lvt) up to 10 um, on a
+       10 nm grid so that the gate edges stay on the 5 nm grid
+   * - fingers of each device
+     - a multiple of 4 in one row or of 8 in two rows, up to 64 a row
+   * - dummies
+     - 0 to 8 dummy units of two fingers at each row end
+   * - rows
+     - 1 or 2
+
+A pair whose diffusion would lie farther from the ring's contacts than the
+kit's latch-up rule allows (LU.2 and LU.3, 15 um, on SKY130; LU.a and LU.b,
+20 um, on IHP) is refused as well. Magic measures these rules from the tap
+contacts, so the generator does too.
+
 Size of the input pairs
 -----------------------
 
