@@ -157,7 +157,7 @@ range.
 
 Note that the plan's own release state is not well defined either, because the
 supply ramp with PD high drags the floating outputs through Cc and the drain
-capacitances. The case holds at the hot corners. The plan takes on clamping the
+capacitances. The case holds at the hot corners. The project takes on clamping the
 outputs in power-down to the rail of the control node, so that Cc holds no
 charge after any power-down, and a second release run after normal operation
 and a long power-down, reporting the longer time.
