@@ -1,10 +1,11 @@
 Design review of the plan
 =========================
 
-Each fault found in the plan before design work is listed below with the failing
-case that showed it, the fix the plan took on, and the test or sign-off run that
-must catch it. DR1 to DR13 come from the first review of the plan and DR14 to
-DR18 from the second. The calculations and runs behind DR14 to DR18 are in
+Each fault found in the plan is listed below with the failing case that showed
+it, the fix, and the test or sign-off run that must catch it. DR1 to DR13 come
+from the first review of the plan, whose fixes the plan took on. DR14 to DR18
+come from the second review, whose fixes the project takes on here and in the
+open items. The calculations and runs behind DR14 to DR18 are in
 ``doc/notes/second_review.rst``.
 
 So far the project holds the kit rule tables, the layout templates and their

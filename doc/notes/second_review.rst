@@ -56,7 +56,7 @@ plan's 0.55 V the tail has 76 mV at ss_cold and is in triode.
 
 The case holds, with a smaller shift than stated and the first failure at the
 tail rather than the pair. A fixed VCMI cannot serve all corners on IHP, so the
-plan takes on a VCMI generated from a replica of the pair and tail, brought out
+project takes on a VCMI generated from a replica of the pair and tail, brought out
 at a port and used by every bench, with VCM a fixed fraction of VDD.
 
 Case 2. Settle bench window (DR15)
@@ -230,7 +230,7 @@ supply current from 2 us to 3 us.
 
 The case holds. It binds only if the external RBIAS is taken, and also if the
 switched-capacitor resistor keeps its hold capacitor at the source of M10. Only
-one corner and one sizing were run, so the 3 pF is no design value. The plan
+one corner and one sizing were run, so the 3 pF is no design value. The project
 takes on a largest RBIAS pin capacitance in the datasheet, the benches carry it
 across the resistor and run with and without it, and the bias loop is
 compensated so that its mirror pole lies under 3 / (R C) at every corner.
