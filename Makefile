@@ -44,7 +44,7 @@ bench: $(VENV)/installed
 
 # Input pair gm at the budget current, every corner, on the extracted netlist (not a sign-off)
 characterise: layouts
-	for kit in $(KITS); do for corner in tt ss_hot ss_cold ff_hot ff_cold; do \
+	set -o pipefail; for kit in $(KITS); do for corner in tt ss_hot ss_cold ff_hot ff_cold; do \
 	  out=$$(signoff sim signoff/ota_$$kit.toml pair --corner $$corner) || exit 1; \
 	  echo "$$out" | grep '^pair' | sed "s/^/$$kit /"; \
 	done; done | tee build/characterise.txt

@@ -54,12 +54,6 @@ class Builder:
             obj.name = f"W{self.count}"
             self.design.append(obj)
 
-    def via(self, grid, mn):
-        self.count += 1
-        instance = grid.via(mn=list(mn))
-        instance.name = f"V{self.count}"
-        self.design.append(instance)
-
     def rect(self, layer, x0, y0, x1, y1):
         self.count += 1
         xy = [[to_dbu(min(x0, x1)), to_dbu(min(y0, y1))], [to_dbu(max(x0, x1)), to_dbu(max(y0, y1))]]
