@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 KITS := sky130 sg13g2
 
-.PHONY: all layouts netlists check test signoff bench characterise clean
+.PHONY: all layouts netlists check test signoff layout-checks centroid-check ring-check bench characterise clean
 
 all: layouts
 
@@ -18,7 +18,7 @@ layouts: $(VENV)/installed
 
 # Committed schematic netlists, held to fresh renders by [[rebuilt]]
 netlists: layouts
-	for kit in $(KITS); do cp build/$$kit/netlist/*.spice netlist/$$kit/; done
+	for kit in $(KITS); do cp build/$$kit/netlist/*.spice netlist/$$kit/ && cp build/$$kit/benches/*.sp benches/$$kit/ || exit 1; done
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q tests
@@ -31,7 +31,15 @@ signoff: layouts
 	  tail -n 1 build/signoff_$$kit.txt | grep -qE '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-check: test signoff
+# Own layout checks over every built cell; the ring check is also the command of the ring_segment_cut fault
+centroid-check ring-check: %-check: layouts
+	status=0; for kit in $(KITS); do \
+	  $(PY) -m satin_loom.checks $* --kit $$kit build/$$kit/gds/*.gds || status=1; \
+	done; exit $$status
+
+layout-checks: centroid-check ring-check
+
+check: test signoff layout-checks
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -42,11 +50,13 @@ bench: $(VENV)/installed
 	  echo -n "signoff run ota_$$kit: "; { time signoff run signoff/ota_$$kit.toml >/dev/null; } 2>&1; \
 	done
 
-# Input pair gm at the budget current, every corner, on the extracted netlist (not a sign-off)
+# Input pair gm at the budget current and the mirror figures, every corner, on the extracted netlists (not a sign-off)
 characterise: layouts
 	set -o pipefail; for kit in $(KITS); do for corner in tt ss_hot ss_cold ff_hot ff_cold; do \
-	  out=$$(signoff sim signoff/ota_$$kit.toml pair --corner $$corner) || exit 1; \
-	  echo "$$out" | grep '^pair' | sed "s/^/$$kit /"; \
+	  for bench in pair mirror; do \
+	    out=$$(signoff sim signoff/ota_$$kit.toml $$bench --corner $$corner) || exit 1; \
+	    echo "$$out" | grep "^$$bench " | sed "s/^/$$kit /"; \
+	  done; \
 	done; done | tee build/characterise.txt
 
 clean:

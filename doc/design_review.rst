@@ -9,11 +9,12 @@ open items. The calculations and runs behind DR14 to DR18 are in
 ``doc/notes/second_review.rst``.
 
 So far the project holds the kit rule tables, the layout templates and their
-export, the guard rings and the ABBA input pair, signed off for DRC, LVS and
-extraction on both kits. Nothing that a row below names is built yet (the OTA,
-its CMFB and bias, the sizing code, the benches, the model, the layout checks
-and the planted faults), so every row reads "not built yet". A row changes state
-only when its covering test or run exists and passes on both kits. DR16 and DR17
+export, the guard rings, the ABBA input pair and the cascode mirror, signed off
+for DRC, LVS and extraction on both kits, and the centroid and ring checks with
+the planted fault ``ring_segment_cut``. Of the rows below only DR7 is partly
+built. The OTA, its CMFB and bias, the sizing code, the benches, the model, the
+capacitor arrays and the other planted faults are not built yet. A row changes
+state only when its covering test or run exists and passes on both kits. DR16 and DR17
 are also rows of the project's own sign-off configurations
 (``release_after_pd`` and ``phase_margin_phase1``), open until their benches
 exist, and the rules of DR14 to DR18 stand in the reasons of the open items
@@ -107,7 +108,11 @@ they bear on.
      - Centroid tests with ABAB and a dropped corner dummy. Ring tests with a
        cut tap under metal and a strapped good ring. Both planted layout faults
        on both kits.
-     - not built yet
+     - partly built: the centroid tests (``tests/test_centroid_check.py``,
+       ABAB one step off, dropped corner and edge dummies on test arrays) and
+       the ring tests (``tests/test_ring_check.py``) pass, and
+       ``ring_segment_cut`` is caught on both kits (``make signoff`` on
+       2026-12-20). ``cap_dummy_dropped`` waits for the capacitor arrays.
    * - DR8
      - A quantizer gain taken from a running loop (rms ratio or fit) moves from
        0.72 to 1.13 with amplitude and fails the 0.99 to 1.01 row on the ideal

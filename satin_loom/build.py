@@ -5,10 +5,10 @@ import sys
 import time
 from pathlib import Path
 
-from .cells import PAIRS
+from .cells import MIRRORS, PAIRS
 from .kits import KitError, get_kit
-from .netlist import render_pair
-from .primitives import abba_pair
+from .netlist import render_mirror, render_mirror_bench, render_pair
+from .primitives import abba_pair, cascode_mirror
 
 
 def build(kit_name, out):
@@ -17,11 +17,17 @@ def build(kit_name, out):
     spice = Path(out) / kit.name / "netlist"
     gds.mkdir(parents=True, exist_ok=True)
     spice.mkdir(parents=True, exist_ok=True)
-    for params in PAIRS[kit.name]:
+    cells = [(params, abba_pair.generate, render_pair) for params in PAIRS[kit.name]]
+    cells += [(params, cascode_mirror.generate, render_mirror) for params in MIRRORS[kit.name]]
+    for params, generate, render in cells:
         start = time.perf_counter()
-        abba_pair.generate(params).write(gds / f"{params.cell_name()}.gds")
-        (spice / f"{params.cell_name()}.spice").write_text(render_pair(params))
+        generate(params).write(gds / f"{params.cell_name()}.gds")
+        (spice / f"{params.cell_name()}.spice").write_text(render(params))
         print(f"{kit.name} {params.cell_name()}: {time.perf_counter() - start:.2f} s")
+
+    benches = Path(out) / kit.name / "benches"
+    benches.mkdir(parents=True, exist_ok=True)
+    (benches / "mirror.sp").write_text(render_mirror_bench(kit.name))
 
 
 def main(argv=None):

@@ -1,6 +1,7 @@
 """The cells that each kit signs off."""
 
 from .primitives.abba_pair import PairParams
+from .primitives.cascode_mirror import MirrorParams
 
 # The input pair of the OTA: about 2.3 mS at a gm/Id near 20 takes some 115 uA a side.
 # SKY130 nfet_01v8_lvt reaches gm/Id 20 at 1.4 uA/um at L = 0.35 um, so 80 um (16 x 5 um);
@@ -22,3 +23,42 @@ PAIRS = {
     ],
 }
 
+
+# The OTA's loads carry half the tail, 115 uA at tt and up to 140 uA at the hot corners, with
+# a saturation voltage near 0.2 V at 140 uA (tt): pfet_01v8 at 48 um and L = 0.5 um on SKY130,
+# sg13_lv_pmos at 64 um on IHP, both in two tiers so that DA and DB see the same wiring.
+# A bias branch mirrors 1:4 on NMOS at L = 1 um.
+MIRRORS = {
+    "sky130": [
+        MirrorParams("sky130", "pmos", 3.0, 0.5, 16, rows=2, name="mirror_load_sky130"),
+        MirrorParams("sky130", "nmos", 2.0, 1.0, 4, ratio=4, name="mirror_bias_n_sky130"),
+        MirrorParams("sky130", "pmos", 1.0, 0.35, 4, ratio=2, flavour="lvt", dummies=2, cascode_length=0.5,
+                     name="mirror_small_p_sky130"),
+    ],
+    "sg13g2": [
+        MirrorParams("sg13g2", "pmos", 4.0, 0.5, 16, rows=2, name="mirror_load_sg13g2"),
+        MirrorParams("sg13g2", "nmos", 2.0, 1.0, 4, ratio=4, rows=2, name="mirror_bias_n_sg13g2"),
+        MirrorParams("sg13g2", "pmos", 1.0, 0.25, 2, ratio=2, cascode_length=0.5, name="mirror_small_p_sg13g2"),
+    ],
+}
+
+# MIRROR BENCH
+# The bench holds the cascode gate this margin above DA, which is also G, on NMOS (below it on
+# PMOS), so the mirror drains sit about the margin from S, less the cascodes' body effect. The
+# margin follows the load's headroom budget of about 0.2 V for each device of the stack, and it
+# must stay under the input cascode's VGS less its saturation voltage. IHP takes 0.2 V, because
+# at 0.25 V the input cascode of mirror_bias_n_sg13g2 is left with under 0.06 V at ff_hot.
+MIRROR_BENCH = {
+    "sky130": {"cascode_margin": 0.25, "drain_fraction": 0.5},  # DB at half of vdd
+    "sg13g2": {"cascode_margin": 0.2, "drain_fraction": 0.5},
+}
+
+# Reference current of each mirror in uA (into A on NMOS, out of A on PMOS)
+MIRROR_REFERENCE_UA = {
+    "mirror_load_sky130": 140,  # OTA load at the hot corners
+    "mirror_bias_n_sky130": 10,
+    "mirror_small_p_sky130": 5,
+    "mirror_load_sg13g2": 140,
+    "mirror_bias_n_sg13g2": 10,
+    "mirror_small_p_sg13g2": 5,
+}

@@ -17,6 +17,19 @@ LAYERS = {
     "met1_pin": (8, 2),
     "met2_pin": (10, 2),
     "met3_pin": (30, 2),
+    # MIM capacitor, numbers from sg13g2.lyp. The cap_cmim plate (MIM) sits on Metal5 and
+    # reaches TopMetal1 through Vmim; Via3 to Via4 bring met3 up to the bottom plate.
+    "via3": (49, 0),
+    "met4": (50, 0),
+    "via4": (66, 0),
+    "met5": (67, 0),
+    "topvia1": (125, 0),
+    "topmet1": (126, 0),
+    "mim": (36, 0),
+    "mim_via": (129, 0),  # Vmim
+    "met4_pin": (50, 2),
+    "met5_pin": (67, 2),
+    "topmet1_pin": (126, 2),
 }
 
 # KLayout LVS reads net names only from purpose 25. Magic reads them too but
@@ -26,6 +39,9 @@ LABELS = {
     "met1": (8, 25),
     "met2": (10, 25),
     "met3": (30, 25),
+    "met4": (50, 25),  # sg13g2.lyp
+    "met5": (67, 25),
+    "topmet1": (126, 25),
 }
 
 # DESIGN RULES

@@ -23,6 +23,12 @@ LAYERS = {
     "met1_pin": (68, 16),
     "met2_pin": (69, 16),
     "met3_pin": (70, 16),
+    # MIM capacitor, numbers from sky130A.lyp. The capm plate of cap_mim_m3_1 sits on met3
+    # and reaches met4 through via3.
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_pin": (71, 16),
+    "mim": (89, 44),  # capm
 }
 
 # KLayout LVS reads net names only from purpose 5. Magic reads them too but
@@ -33,6 +39,7 @@ LABELS = {
     "met1": (68, 5),
     "met2": (69, 5),
     "met3": (70, 5),
+    "met4": (71, 5),  # sky130A.lyp
 }
 
 # DESIGN RULES

@@ -7,8 +7,8 @@ from ..kits import get_kit
 from ..layout.builder import Builder
 from ..layout.draw import to_dbu
 from ..layout.grids import placement_grid, routing_grid
-from ..layout.templates import draw_mos_unit, draw_via, draw_via_stack, mos_geometry, tap_width, via_pads
-from .guard_ring import draw_ring
+from ..layout.templates import draw_mos_unit, draw_via, mos_geometry, tap_width, via_pads
+from .guard_ring import check_tap_distance, draw_body, implant_box, ring_inner
 from .params import ParameterError, check_count, check_grid, check_kind, check_range
 
 POLARITIES = ("nmos", "pmos")
@@ -43,17 +43,25 @@ def least_width(kit, model):
     return round(max(kit.min_width(model), contacted), 6)
 
 
-def check(params):
-    """Refuse bad parameters before anything is drawn; returns the kit and model."""
+def check_device(params, lengths):
+    """The kit and model of a matched group, after its polarity, flavour, finger width and
+    the (name, value) lengths are checked against the kit."""
     kit = get_kit(params.kit)
     check_kind("polarity", params.polarity, POLARITIES)
     flavours = sorted({f for p, f in kit.devices if p == params.polarity})
     check_kind("flavour", params.flavour, flavours)
     model = kit.device(params.polarity, params.flavour)
     check_range("width", params.width, least_width(kit, model), MAX_WIDTH, "um")
-    check_range("length", params.length, kit.min_length(model), MAX_LENGTH, "um")
     check_grid("width", params.width, kit.grid)
-    check_grid("length", params.length, 2 * kit.grid)
+    for name, value in lengths:
+        check_range(name, value, kit.min_length(model), MAX_LENGTH, "um")
+        check_grid(name, value, 2 * kit.grid)
+    return kit, model
+
+
+def check(params):
+    """Refuse bad parameters before anything is drawn; returns the kit and model."""
+    kit, model = check_device(params, [("length", params.length)])
     check_count("rows", params.rows, 1, 2)
     check_count("dummies", params.dummies, 0, 8)
     step = 4 * params.rows
@@ -118,26 +126,24 @@ def generate(params):
     strap = math.ceil((extension + kit.rule("met1_space") + via_x + 0.2) / g.pitch - 1e-9)
     straps = {"A": -strap, "B": columns + strap} if params.rows == 2 else {}
 
-    # IMPLANT, THRESHOLD AND WELL BOXES
+    # DIFFUSION AND IMPLANT BOXES
     y_low = mirror(g.width, 1) if params.rows == 2 else 0.0
     diff_box = (-extension, y_low, row_width + extension, g.width)
-    enclosure = kit.rule("implant_diff_enclosure")
-    if "implant_gate_enclosure" in kit.rules:
-        enclosure = max(enclosure, kit.rule("implant_gate_enclosure"))
-    implant_box = _grown(diff_box, enclosure)
+    implant = implant_box(kit, diff_box)
 
     # RING AROUND IT ALL
     x_low = (straps["A"] * g.pitch - via_x) if straps else -extension
     x_high = (straps["B"] * g.pitch + via_x) if straps else row_width + extension
     y_top = far + bus_half
     y_bottom = mirror(y_top, 1) if params.rows == 2 else bus["DB"] - bus_half
-    clearance = kit.rule("implant_space") + kit.rule("implant_diff_enclosure")
-    clearance = max(clearance, kit.rule("nwell_ndiff_space") + kit.rule("implant_diff_enclosure"))
-    inner = (kit.snap(min(implant_box[0], x_low) - clearance), kit.snap(min(implant_box[1], y_bottom) - clearance),
-             kit.snap(max(implant_box[2], x_high) + clearance), kit.snap(max(implant_box[3], y_top) + clearance))
+    inner = ring_inner(kit, implant, (x_low, y_bottom, x_high, y_top))
     t = tap_width(kit)
     ring_y = [inner[3] + t / 2, inner[1] - t / 2]
-    _check_tap_distance(kit, params, diff_box, inner)
+    rows_drawn = [diff_box] if params.rows == 1 else [
+        (diff_box[0], diff_box[1], diff_box[2], diff_box[1] + params.width),
+        (diff_box[0], diff_box[3] - params.width, diff_box[2], diff_box[3])]
+    check_tap_distance(kit, params.polarity, rows_drawn, inner,
+                       f"width: {params.width} um fingers in {params.rows} row(s)", "narrower fingers or one row")
 
     # GRIDS
     placement = placement_grid("units", x_pitch=g.unit_width, y_tracks=[0.0, 2 * axis])
@@ -189,54 +195,7 @@ def generate(params):
         builder.route(routing, [(column, n(gate_bus(letter, 0))), (column, n(gate_bus(letter, 1)))],
                       via_tag=[True, True])
 
-    # LAYERS OVER THE ROWS
-    implant = "nimplant" if params.polarity == "nmos" else "pimplant"
-    if implant in kit.layers:
-        builder.rect(implant, *implant_box)
-    if params.flavour == "lvt":
-        builder.rect("lvt", *_grown(diff_box, kit.rule("lvt_gate_enclosure")))
-
-    # RING, ITS NET UP TO MET3, AND THE WELL
-    kind = "substrate" if params.polarity == "nmos" else "nwell"
-    outer = draw_ring(builder, kind, inner)
-    stack = builder.template("via_stack_met3", lambda canvas: draw_via_stack(canvas, 0.0, 0.0, "met3"),
-                             box=(0.0, 0.0, 0.0, 0.0))
-    x, y = kit.snap((outer[0] + outer[2]) / 2), kit.snap(outer[3] - t / 2)
-    builder.place_at(stack, x, y)
-    half = kit.rule("met3_width") / 2
-    builder.pin("B", "met3", x - half, y - half, x + half, y + half)
-    if params.polarity == "pmos":
-        enclosure = kit.rule("nwell_ntap_enclosure")
-        builder.rect("nwell", *_grown(outer, enclosure))
+    # IMPLANT, RING AND WELL
+    draw_body(builder, params.polarity, params.flavour, diff_box, implant, inner)
     return builder
 
-
-def _check_tap_distance(kit, params, diff, inner):
-    """Refuse a pair whose diffusion lies farther from its ring than the latch-up rule allows.
-
-    Magic measures the rule from the centre line of the tap contacts, so that is where the
-    distance is taken to.
-    """
-    ring = _grown(inner, tap_width(kit) / 2)
-    rows = [diff] if params.rows == 1 else [(diff[0], diff[1], diff[2], diff[1] + params.width),
-                                            (diff[0], diff[3] - params.width, diff[2], diff[3])]
-    farthest = 0.0
-    for x0, y0, x1, y1 in rows:
-        across = _reach(x0, x1, ring[0], ring[2])
-        up = _reach(y0, y1, ring[1], ring[3])
-        farthest = max(farthest, min(across, up))
-    rule = kit.rules["ptap_distance" if params.polarity == "nmos" else "ntap_distance"]
-    if farthest >= rule.value:
-        raise ParameterError(
-            f"width: {params.width} um fingers in {params.rows} row(s) put diffusion {farthest:.2f} um from "
-            f"the ring's contacts; {rule.name} allows under {rule.value} um, so use narrower fingers or one row")
-
-
-def _reach(low, high, edge_low, edge_high):
-    """Largest distance from a point in [low, high] to the nearer of two edges."""
-    middle = min(max((edge_low + edge_high) / 2, low), high)
-    return min(middle - edge_low, edge_high - middle)
-
-
-def _grown(box, margin):
-    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)

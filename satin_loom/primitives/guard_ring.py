@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ..kits import get_kit
 from ..layout.builder import Builder
 from ..layout.templates import draw_tap_row, draw_via_stack, tap_width
-from .params import check_kind, check_range
+from .params import ParameterError, check_kind, check_range
 
 KINDS = ("substrate", "nwell")
 TAP = {"substrate": "p", "nwell": "n"}
@@ -39,6 +39,74 @@ def draw_ring(builder, kind, box):
         enclosure = kit.rule("nwell_ntap_enclosure")
         builder.rect("nwell", x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
     return (x0, y0, x1, y1)
+
+
+def implant_box(kit, diffusion):
+    """The implant over a group's diffusion box, held off its gates where the kit asks it."""
+    enclosure = kit.rule("implant_diff_enclosure")
+    if "implant_gate_enclosure" in kit.rules:
+        enclosure = max(enclosure, kit.rule("implant_gate_enclosure"))
+    return grown(diffusion, enclosure)
+
+
+def ring_inner(kit, implant, wiring):
+    """Inner box of a ring that clears the implant box and the wiring box of a group."""
+    clearance = kit.rule("implant_space") + kit.rule("implant_diff_enclosure")
+    clearance = max(clearance, kit.rule("nwell_ndiff_space") + kit.rule("implant_diff_enclosure"))
+    return (kit.snap(min(implant[0], wiring[0]) - clearance), kit.snap(min(implant[1], wiring[1]) - clearance),
+            kit.snap(max(implant[2], wiring[2]) + clearance), kit.snap(max(implant[3], wiring[3]) + clearance))
+
+
+def draw_body(builder, polarity, flavour, diffusion, implant, inner):
+    """Implant and threshold boxes over the rows, the ring of the polarity with its net taken
+    up a via stack to met3 as port B, and the n-well of a PMOS group."""
+    kit = builder.kit
+    implant_layer = "nimplant" if polarity == "nmos" else "pimplant"
+    if implant_layer in kit.layers:
+        builder.rect(implant_layer, *implant)
+    if flavour == "lvt":
+        builder.rect("lvt", *grown(diffusion, kit.rule("lvt_gate_enclosure")))
+
+    outer = draw_ring(builder, "substrate" if polarity == "nmos" else "nwell", inner)
+    stack = builder.template("via_stack_met3", lambda canvas: draw_via_stack(canvas, 0.0, 0.0, "met3"),
+                             box=(0.0, 0.0, 0.0, 0.0))
+    x, y = kit.snap((outer[0] + outer[2]) / 2), kit.snap(outer[3] - tap_width(kit) / 2)
+    builder.place_at(stack, x, y)
+    half = kit.rule("met3_width") / 2
+    builder.pin("B", "met3", x - half, y - half, x + half, y + half)
+    if polarity == "pmos":
+        builder.rect("nwell", *grown(outer, kit.rule("nwell_ntap_enclosure")))
+    return outer
+
+
+def grown(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def check_tap_distance(kit, polarity, diffusions, inner, what, remedy):
+    """Refuse diffusion farther from the ring than the latch-up rule allows.
+
+    Magic measures the rule from the centre line of the tap contacts, so that is where the
+    distance is taken to. diffusions are boxes (x0, y0, x1, y1), inner the ring's inner box.
+    """
+    half = tap_width(kit) / 2
+    ring = (inner[0] - half, inner[1] - half, inner[2] + half, inner[3] + half)
+    farthest = 0.0
+    for x0, y0, x1, y1 in diffusions:
+        across = _reach(x0, x1, ring[0], ring[2])
+        up = _reach(y0, y1, ring[1], ring[3])
+        farthest = max(farthest, min(across, up))
+    rule = kit.rules["ptap_distance" if polarity == "nmos" else "ntap_distance"]
+    if farthest >= rule.value:
+        raise ParameterError(
+            f"{what} put diffusion {farthest:.2f} um from the ring's contacts; "
+            f"{rule.name} allows under {rule.value} um, so use {remedy}")
+
+
+def _reach(low, high, edge_low, edge_high):
+    """Largest distance from a point in [low, high] to the nearer of two edges."""
+    middle = min(max((edge_low + edge_high) / 2, low), high)
+    return min(middle - edge_low, edge_high - middle)
 
 
 def _code(value):
