@@ -130,6 +130,11 @@ def test_a_refused_mirror_writes_no_file(tmp_path, capsys):
     assert build.main(["--kit", "nokit", "--out", str(tmp_path)]) == 2
     assert "nokit" in capsys.readouterr().err
     assert not list(tmp_path.rglob("*.gds"))
+    for params in (mirror(ratio=1.5), mirror(fingers=2, ratio=3), mirror(kit="nokit")):
+        path = tmp_path / "refused.gds"
+        with pytest.raises((ParameterError, KitError)):
+            generate(params).write(path)
+        assert not path.exists()
 
 
 # LAYOUT

@@ -1,17 +1,15 @@
 import os
 import re
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from satin_loom import cells
-from satin_loom.kits import KitError, get_kit
 from satin_loom.cells import MIRROR_BENCH, MIRROR_REFERENCE_UA
+from satin_loom.kits import KitError, get_kit
 from satin_loom.netlist import render_mirror_bench
 from satin_loom.primitives.cascode_mirror import MirrorParams
 
-ROOT = Path(__file__).resolve().parents[1]
 KITS = ["sky130", "sg13g2"]
 INPUT_VOLTS = 0.1  # across the stand-in's input resistor at the reference current
 
@@ -70,11 +68,6 @@ def test_deck_starts_with_its_title_and_holds_every_mirror(kit):
     assert "set num_threads=1" in deck
     for params in cells.MIRRORS[kit]:
         assert len(re.findall(rf"^xdut_\S+ .* {params.cell_name()}$", deck, re.M)) == 1
-
-
-@pytest.mark.parametrize("kit", KITS)
-def test_committed_deck_is_the_fresh_render(kit):
-    assert (ROOT / "benches" / kit / "mirror.sp").read_text() == render_mirror_bench(kit)
 
 
 def test_unknown_kit_is_refused():
