@@ -218,6 +218,12 @@ def test_status_of_a_mixed_run(tmp_path):
     assert len(text.splitlines()) == 3
 
 
+def test_no_paths_fails():
+    status, text = checked("sky130")
+    assert status == 2
+    assert "nothing was checked" in text
+
+
 def test_unknown_kit_fails(tmp_path):
     status, text = checked("nokit", tmp_path / "any.gds")
     assert status == 2

@@ -55,6 +55,9 @@ def run(kit_name, paths, out=sys.stdout, array=False):
     except KitError as error:
         print(f"centroid  {error}", file=out)
         return 2
+    if not paths:
+        print("centroid  no GDS given, so nothing was checked", file=out)
+        return 2
     status = 0
     for path in paths:
         try:
