@@ -50,14 +50,20 @@ bench: $(VENV)/installed
 	  echo -n "signoff run ota_$$kit: "; { time signoff run signoff/ota_$$kit.toml >/dev/null; } 2>&1; \
 	done
 
-# Input pair gm at the budget current and the mirror figures, every corner, on the extracted netlists (not a sign-off)
+# Input pair gm at the budget current, the mirror and capacitor array figures, every corner, on the extracted
+# netlists, then the capacitor ratio sigma over 40 mismatch samples at tt (not a sign-off). signoff's summary
+# line stops at 30 figures, so the caparray figures are read from its run logs by satin_loom.characterise.
 characterise: layouts
-	set -o pipefail; for kit in $(KITS); do for corner in tt ss_hot ss_cold ff_hot ff_cold; do \
-	  for bench in pair mirror; do \
-	    out=$$(signoff sim signoff/ota_$$kit.toml $$bench --corner $$corner) || exit 1; \
-	    echo "$$out" | grep "^$$bench " | sed "s/^/$$kit /"; \
-	  done; \
-	done; done | tee build/characterise.txt
+	set -o pipefail; { \
+	  for kit in $(KITS); do for corner in tt ss_hot ss_cold ff_hot ff_cold; do \
+	    for bench in pair mirror; do \
+	      out=$$(signoff sim signoff/ota_$$kit.toml $$bench --corner $$corner) || exit 1; \
+	      echo "$$out" | grep "^$$bench " | sed "s/^/$$kit /"; \
+	    done; \
+	    $(PY) -m satin_loom.characterise --kit $$kit --corner $$corner || exit 1; \
+	  done; done; \
+	  for kit in $(KITS); do $(PY) -m satin_loom.characterise --kit $$kit --corner tt --samples 40 || exit 1; done; \
+	} | tee build/characterise.txt
 
 clean:
 	rm -rf build spec

@@ -5,15 +5,18 @@ Each fault found in the plan is listed below with the failing case that showed
 it, the fix, and the test or sign-off run that must catch it. DR1 to DR13 come
 from the first review of the plan, whose fixes the plan took on. DR14 to DR18
 come from the second review, whose fixes the project takes on here and in the
-open items. The calculations and runs behind DR14 to DR18 are in
+open items. DR19 to DR23 come from a review of the plan and of the first work
+orders for the capacitor arrays, the switches and the sizing, which did not
+grade them. The calculations and runs behind DR14 to DR18 are in
 ``doc/notes/second_review.rst``.
 
 So far the project holds the kit rule tables, the layout templates and their
-export, the guard rings, the ABBA input pair and the cascode mirror, signed off
-for DRC, LVS and extraction on both kits, and the centroid and ring checks with
-the planted fault ``ring_segment_cut``. Of the rows below only DR7 is partly
-built. The OTA, its CMFB and bias, the sizing code, the benches, the model, the
-capacitor arrays and the other planted faults are not built yet. A row changes
+export, the guard rings, the ABBA input pair, the cascode mirror and the
+capacitor arrays, signed off for DRC, LVS and extraction on both kits, and the
+centroid and ring checks with the planted faults ``ring_segment_cut`` and
+``cap_dummy_dropped``. Of the rows below DR7 and DR22 are built. The OTA, its
+CMFB and bias, the switches, the sizing code, the benches, the model and the
+other planted faults are not built yet. A row changes
 state only when its covering test or run exists and passes on both kits. DR16 and DR17
 are also rows of the project's own sign-off configurations
 (``release_after_pd`` and ``phase_margin_phase1``), open until their benches
@@ -108,11 +111,11 @@ they bear on.
      - Centroid tests with ABAB and a dropped corner dummy. Ring tests with a
        cut tap under metal and a strapped good ring. Both planted layout faults
        on both kits.
-     - partly built: the centroid tests (``tests/test_centroid_check.py``,
-       ABAB one step off, dropped corner and edge dummies on test arrays) and
-       the ring tests (``tests/test_ring_check.py``) pass, and
-       ``ring_segment_cut`` is caught on both kits (``make signoff`` on
-       2026-12-20). ``cap_dummy_dropped`` waits for the capacitor arrays.
+     - built: the centroid tests (``tests/test_centroid_check.py``, ABAB one
+       step off, dropped corner and edge dummies on test arrays) and the ring
+       tests (``tests/test_ring_check.py``) pass, and ``ring_segment_cut`` and
+       ``cap_dummy_dropped`` are caught on both kits (``make signoff`` on
+       2026-12-20).
    * - DR8
      - A quantizer gain taken from a running loop (rms ratio or fit) moves from
        0.72 to 1.13 with amplitude and fails the 0.99 to 1.01 row on the ideal
@@ -137,7 +140,8 @@ they bear on.
      - Vref is set from both integrators at the largest input in use over three
        tone frequencies, and the model clips both at the measured swing.
      - Sizing test. Model bench.
-     - not built yet
+     - not built yet; the integrator array's CI/CS ratio, which the model
+       will take, is measured by ``make characterise``
    * - DR11
      - Unity DC feedback in the offset and AC benches biases the input at VCM,
        a point the integrator never uses and at which the IHP stack does not
@@ -215,4 +219,59 @@ they bear on.
        capacitor of a switched-capacitor resistor.
      - Bias-loop transient at all corners with and without the pin
        capacitance. Release and supply rows.
+     - not built yet
+   * - DR19
+     - The settling budget left out the output nodes' own capacitance. In phase
+       2 the CMFB puts Cr across Cc, so each output carries Cc + Cr, about
+       0.4 pF, before drains and wiring, and a budget without it asks for some
+       11 % too little gm.
+     - ungraded
+     - The budget takes the output-node capacitance as an argument, and its
+       cross-check transient carries Cc and Cr.
+     - Sizing cross-check. Settling row.
+     - not built yet; the CMFB arrays hold Cc = Cr = 0.2 pF a side
+       (``doc/notes/capacitor_array.rst``)
+   * - DR20
+     - The constant-gm loop's current law is ambiguous in moderate inversion.
+       The weak-inversion and square laws give 1.25 and 1.56 times the current
+       at the highest-current corner, so a candidate reference passes or fails
+       the 300 uA row by the choice of law.
+     - ungraded
+     - Each candidate's current and gm come from an operating point of the bias
+       core, tail mirror and input pair on kit devices at every corner, with
+       the reference at its corner value. A closed-form law is only a check.
+     - Sizing reference budget. Supply row.
+     - not built yet
+   * - DR21
+     - A 15 % tolerance on the budget's cross-check is wider than the few
+       percent of margin the reference decision rests on, so a 14 % optimistic
+       budget could pick a reference that misses the settling row.
+     - ungraded
+     - The budget must agree with the transistor-level transient within 5 %,
+       and a candidate is taken only when both margins exceed the measured
+       disagreement.
+     - Sizing cross-check.
+     - not built yet
+   * - DR22
+     - The kit's MIM model gives the same plate-to-plate value whichever plate
+       is which, and the bottom plate's own parasitic is under the routing
+       parasitics, so no capacitance comparison sees a swapped plate.
+     - ungraded
+     - The capacitance cross-check is held to a factor of 2, and the plate
+       orientation is checked on its own: the bottom-plate port's extracted
+       capacitance to the substrate must exceed the top-plate port's by a
+       stated factor.
+     - Capacitor-array tests.
+     - built: ``tests/test_cap_array_bench.py`` holds every group of both
+       kits' arrays to the factor and fails a swapped pair
+       (``doc/notes/capacitor_array.rst``)
+   * - DR23
+     - VDD Cb / (Cb + Cp) flattens near VDD, so halving the boost capacitor
+       moves the boosted switch's gate-source voltage by only 8 to 17 %, and an
+       extracted Cp leaves out the switch's own gate capacitance.
+     - ungraded
+     - Compare the boost loss VDD - Vgs at an input of 0 V with VDD Cp /
+       (Cb + Cp), with Cp from the operating point including the device's gate
+       capacitance.
+     - Switch tests.
      - not built yet

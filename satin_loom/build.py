@@ -5,10 +5,10 @@ import sys
 import time
 from pathlib import Path
 
-from .cells import MIRRORS, PAIRS
+from .cells import ARRAYS, MIRRORS, PAIRS
 from .kits import KitError, get_kit
-from .netlist import render_mirror, render_mirror_bench, render_pair
-from .primitives import abba_pair, cascode_mirror
+from .netlist import render_array, render_array_bench, render_mirror, render_mirror_bench, render_pair
+from .primitives import abba_pair, capacitor_array, cascode_mirror
 
 
 def build(kit_name, out):
@@ -19,6 +19,7 @@ def build(kit_name, out):
     spice.mkdir(parents=True, exist_ok=True)
     cells = [(params, abba_pair.generate, render_pair) for params in PAIRS[kit.name]]
     cells += [(params, cascode_mirror.generate, render_mirror) for params in MIRRORS[kit.name]]
+    cells += [(params, capacitor_array.generate, render_array) for params in ARRAYS[kit.name]]
     for params, generate, render in cells:
         start = time.perf_counter()
         generate(params).write(gds / f"{params.cell_name()}.gds")
@@ -28,6 +29,7 @@ def build(kit_name, out):
     benches = Path(out) / kit.name / "benches"
     benches.mkdir(parents=True, exist_ok=True)
     (benches / "mirror.sp").write_text(render_mirror_bench(kit.name))
+    (benches / "cap_array.sp").write_text(render_array_bench(kit.name))
 
 
 def main(argv=None):

@@ -1,6 +1,7 @@
 """The cells that each kit signs off."""
 
 from .primitives.abba_pair import PairParams
+from .primitives.capacitor_array import ArrayParams
 from .primitives.cascode_mirror import MirrorParams
 
 # The input pair of the OTA: about 2.3 mS at a gm/Id near 20 takes some 115 uA a side.
@@ -61,4 +62,24 @@ MIRROR_REFERENCE_UA = {
     "mirror_load_sg13g2": 140,
     "mirror_bias_n_sg13g2": 10,
     "mirror_small_p_sg13g2": 5,
+}
+
+# CAPACITOR ARRAYS
+# The integrator takes Cs = Ci of about 0.6 pF a side, four groups of four units in a 4 x 4
+# core, each row and column holding every group once. The CMFB takes Cc = Cr = 0.2 pF a side:
+# Cr equal to Cc halves the common-mode error every cycle, and Cc + Cr on each output is the
+# 0.4 pF that the settling budget carries. Units near 150 fF and 100 fF: on SKY130 2.0 fF/um2
+# and 0.19 fF/um of edge, on IHP 1.5 fF/um2 and 0.04 fF/um.
+INTEGRATOR = (("CSP", 4), ("CIP", 4), ("CSN", 4), ("CIN", 4))
+CMFB = (("CCP", 2), ("CRP", 2), ("CCN", 2), ("CRN", 2))
+
+ARRAYS = {
+    "sky130": [
+        ArrayParams("sky130", INTEGRATOR, 4, 4, 8.5, name="cap_integrator_sky130"),
+        ArrayParams("sky130", CMFB, 4, 2, 6.9, name="cap_cmfb_sky130"),
+    ],
+    "sg13g2": [
+        ArrayParams("sg13g2", INTEGRATOR, 4, 4, 10.0, name="cap_integrator_sg13g2"),
+        ArrayParams("sg13g2", CMFB, 4, 2, 8.1, name="cap_cmfb_sg13g2"),
+    ],
 }

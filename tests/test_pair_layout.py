@@ -75,3 +75,27 @@ def test_netlist_names_its_generator_and_sizes():
     text = render_pair(params)
     assert "XB DB GB S B sg13_lv_pmos w=1u l=0.25u ng=1 m=4" in text
     assert "XD" not in text
+
+
+# In two rows of ABBA BAAB the cell turned by half a turn about its rows' centre lands on
+# itself with A and B exchanged, so both gates see the same wiring. The drain and source
+# buses between the rows are left out, because the drain pins stand at their left ends.
+@pytest.mark.parametrize("params", [p for p in CASES if p.rows == 2 and p.fingers >= 16],
+                         ids=lambda p: p.cell_name())
+def test_gate_wiring_is_its_own_half_turn(params, tmp_path):
+    kit = get_kit(params.kit)
+    layout, top = written(params, tmp_path)
+
+    def region(name):
+        return kdb.Region(top.shapes(layout.find_layer(*kit.layers[name]))).merged()
+
+    gates = [polygon.bbox() for polygon in (region("poly") & region("diff")).each()]
+    centre = kdb.Box()
+    for box in gates:
+        centre += box
+    turn = kdb.Trans(kdb.Trans.R180, centre.left + centre.right, centre.bottom + centre.top)
+    buses = kdb.Region(kdb.Box(top.bbox().left, min(box.top for box in gates),
+                               top.bbox().right, max(box.bottom for box in gates)))
+    for name in ("poly", "met1", "via1", "met2", "via2", "met3"):
+        shapes = region(name) - buses
+        assert (shapes ^ shapes.transformed(turn)).is_empty(), f"{name} differs from its half-turn image"

@@ -9,12 +9,15 @@ share their source columns. The dummies have every column on the source net and
 their gates on the ring net, so they are off.
 
 With two rows, the second row is the mirror image of the first across the
-drain and source buses they share. ABBA reads the same both ways, so a drain
-column of one row meets a drain of the same net in the other row, and the
-stripes of both rows land on one set of buses. The source bus runs between the
-two drain buses. The gate buses lie outside the rows, one pair per row, and the
-second row takes them in the other order, so that each gate has one near and
-one far bus. Side straps on met1 join the two buses of each gate.
+drain and source buses they share, with the same letter in every column, so a
+drain column of one row meets a drain of the same net in the other row, and the
+stripes of both rows land on one set of buses. In two rows the right half of the
+groups is the left half in reverse order with A and B swapped (ABBA BAAB for 16
+fingers), so that a row of two or more groups has A at one end and B at the
+other. The source bus runs between the two drain buses. The gate buses lie
+outside the rows, one pair per row, and the second row takes them in the other
+order, so that each gate has one near and one far bus. Side straps on met1 join
+the two buses of each gate.
 
 Ports
 -----
@@ -179,11 +182,159 @@ different voltage.
 Wiring after extraction
 -----------------------
 
-The wiring capacitances of the extracted input pairs (``signoff run`` on
-2026-12-20, build/signoff/ota_<kit>/netlists) are balanced between the drains.
-On SKY130 DA and DB each couple 11.95 fF to S and 0.18 fF to the body, and on
-IHP 11.43 fF to S and 0.48 fF to the body. The gates couple 4.91 fF (GA) and
-4.64 fF (GB) to the body on SKY130, and 6.33 fF and 6.12 fF on IHP. The
-difference of about 0.25 fF is under 0.2 % of the gate capacitance. ABBA puts
-the A units next to the dummies, whose gate straps run up to the ring, which is
-the likely source. It was not traced further.
+The figures below are the capacitances between two nets, summed over the
+capacitors of the extracted netlist (``signoff run`` on 2026-12-20 with
+``--only drc,lvs,pex``, build/signoff/ota_<kit>/netlists), and the cell area
+that the run reports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input pair
+     - SKY130 before
+     - SKY130 after
+     - IHP before
+     - IHP after
+   * - GA to B
+     - 4.91 fF
+     - 4.79 fF
+     - 6.33 fF
+     - 6.24 fF
+   * - GB to B
+     - 4.64 fF
+     - 4.79 fF
+     - 6.12 fF
+     - 6.24 fF
+   * - DA to S, DB to S
+     - 11.95 fF
+     - 11.95 fF
+     - 11.43 fF
+     - 11.43 fF
+   * - DA to B, DB to B
+     - 0.18 fF
+     - 0.18 fF
+     - 0.48 fF
+     - 0.48 fF
+   * - area
+     - 263.10 um2
+     - 264.62 um2
+     - 298.43 um2
+     - 298.94 um2
+
+With ABBA repeated in both rows, every row began and ended with an A unit, so
+only A's end fingers stood next to the dummies, whose gates are on the body
+net. We traced this on copies of the input pairs in which the dummies' gate
+straps were cut from the ring, so that the dummy gates came out as nets of
+their own. On SKY130 GA then coupled 0.59 fF to the four dummy gates and GB
+0.30 fF, about 0.20 fF of the difference through the poly of the neighbouring
+fingers and the rest through the dummies' gate pads and straps beside the A
+gate wires. On IHP the dummy gates took 0.52 fF from GA and 0.28 fF from GB.
+The gate straps, the ring and the bus ends were already symmetric. To the rest
+of the body net GB coupled 0.02 fF (SKY130) and 0.03 fF (IHP) more than GA.
+Port B's via stack on the upper ring lies beside the first row's far bus, which
+is GB's, and the GB pin at column 1 stood half its width past the end of that
+bus (0.13 um on SKY130, 0.10 um on IHP).
+
+We changed three things in ``abba_pair.py``:
+
+* Two rows take ABBA BAAB groups (see above). The cell, gate straps and gate
+  buses included, is then its own image under a half turn about the centre of
+  the rows, with A and B exchanged. Only the drain and source buses between the
+  rows differ, because the drain pins stand at their left ends.
+  ``test_pair_layout.py`` checks this on the drawn input pairs.
+* The gate pins stand at column 2, inside both gate buses.
+* Cells whose rows end in A and B have a second, unlabelled via stack on the
+  lower ring, where the half turn puts port B's stack.
+
+The gates are now balanced to under 0.001 fF on both kits, and the drain
+figures stayed as they were. Each row now has one more place where an A unit
+meets a B unit, so GA to GB rose from 3.78 fF to 3.90 fF on SKY130 and from
+6.15 fF to 6.23 fF on IHP, alike for both gates. The pads of the lower stack
+reach below the ring's implant, so the input pairs grew by 1.52 um2 on SKY130
+and 0.52 um2 on IHP.
+
+The smaller pairs cannot be balanced this way. A row of four units has a
+common centroid only as ABBA or BAAB, so both of its ends hold the same device,
+and the shared drain buses need the same letters in both rows. With 8 fingers
+in two rows all four row ends are then A, next to the dummies or, in
+pair_least_p_sg13g2, next to the ring. One row has no half-turn symmetry at
+all, because the drain and gate buses lie on one side of the row, and its
+drains differ as well. The figures of these cells after the change follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - rows, fingers
+     - GA to B
+     - GB to B
+     - DA to S
+     - DB to S
+     - DA to B
+     - DB to B
+   * - pair_small_p_sky130
+     - 2, 8
+     - 2.81 fF
+     - 2.56 fF
+     - 2.68 fF
+     - 2.68 fF
+     - 0.26 fF
+     - 0.26 fF
+   * - pair_small_p_sg13g2
+     - 2, 8
+     - 3.01 fF
+     - 2.79 fF
+     - 4.03 fF
+     - 4.03 fF
+     - 0.28 fF
+     - 0.28 fF
+   * - pair_least_p_sg13g2
+     - 2, 8, no dummies
+     - 1.94 fF
+     - 1.87 fF
+     - 3.37 fF
+     - 3.37 fF
+     - 0.18 fF
+     - 0.18 fF
+   * - pair_small_n_sky130
+     - 1, 4
+     - 0.84 fF
+     - 1.06 fF
+     - 1.87 fF
+     - 1.73 fF
+     - 0.20 fF
+     - 0.63 fF
+   * - pair_wide_p_sky130
+     - 1, 4
+     - 0.98 fF
+     - 1.02 fF
+     - 2.82 fF
+     - 2.51 fF
+     - 0.27 fF
+     - 0.51 fF
+   * - pair_least_n_sky130
+     - 1, 4
+     - 0.55 fF
+     - 0.61 fF
+     - 1.03 fF
+     - 1.13 fF
+     - 0.13 fF
+     - 0.37 fF
+   * - pair_small_n_sg13g2
+     - 1, 4
+     - 0.64 fF
+     - 0.89 fF
+     - 2.44 fF
+     - 2.78 fF
+     - 0.21 fF
+     - 0.66 fF
+   * - pair_wide_p_sg13g2
+     - 1, 4
+     - 1.45 fF
+     - 1.67 fF
+     - 4.42 fF
+     - 4.14 fF
+     - 0.40 fF
+     - 0.81 fF
+
+Their areas did not change.

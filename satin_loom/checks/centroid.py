@@ -269,22 +269,22 @@ def _array(kit, layout, cell):
                 raise CheckError(f"{cell.name}: labels {', '.join(sorted(_names(net)))} name one net")
         units.append((centre, *plates))
 
-    # groups from the plate whose nets differ; a plate on the ring net makes a dummy
+    # a group is the pair of nets on a unit's two plates; a plate on the ring net makes a dummy
     active = [unit for unit in units if not any(RING_NET in _names(net) for net in unit[1:])]
     for centre, upper, lower in active:
         if upper.cluster_id == lower.cluster_id:
             raise CheckError(f"{cell.name}: unit at {_where(centre, dbu)} has both plates on one net")
-    counts = [len({unit[side].cluster_id for unit in active}) for side in (1, 2)]
-    if counts[0] == counts[1] > 1:
-        raise CheckError(f"{cell.name}: both plates change from unit to unit, so neither names the groups")
-    side = 1 if counts[0] > counts[1] else 2
+    shared = [len({unit[side].cluster_id for unit in active}) == 1 for side in (1, 2)]
     groups = {}
-    for unit in active:
-        name = unit[side].name
-        if not name:
-            raise CheckError(f"{cell.name}: unit at {_where(unit[0], dbu)} has no labelled net on its "
-                             f"{'top' if side == 1 else 'bottom'} plate")
-        groups.setdefault(name, []).append(unit[0])
+    for centre, upper, lower in active:
+        for net, plate in ((upper, "top"), (lower, "bottom")):
+            if not net.name:
+                raise CheckError(f"{cell.name}: unit at {_where(centre, dbu)} has no labelled net on its {plate} plate")
+        if shared[0] or shared[1]:
+            name = lower.name if shared[0] else upper.name
+        else:
+            name = f"{upper.name}/{lower.name}"
+        groups.setdefault(name, []).append(centre)
     if len(groups) < 2:
         raise CheckError(f"{cell.name}: {len(groups)} group(s) of units, so there is no centroid to match")
 

@@ -10,7 +10,7 @@ from ..kits import KitError, get_kit
 from .gds import CheckError, layer_region, read_top
 
 KINDS = ("substrate", "nwell")
-GUARDED = {"substrate": "nmos", "nwell": "pmos"}  # the devices each ring kind guards
+GUARDED = {"substrate": ("nmos", "MIM unit"), "nwell": ("pmos",)}  # the devices each ring kind guards
 
 
 @dataclass
@@ -44,16 +44,19 @@ def check_file(path, kit_name):
     diff = layer_region(layout, top, kit, "diff", required=False)
 
     # DEVICES
+    # MIM units sit in a substrate ring like NMOS devices.
     gates = (poly & diff).merged()
-    if gates.is_empty():
-        raise CheckError(f"{top.name}: no device (poly over diff), so there is nothing for a ring to guard")
-    devices = {"pmos": gates.overlapping(nwell), "nmos": gates.not_overlapping(nwell)}
+    mim = layer_region(layout, top, kit, "mim", required=False) if "mim" in kit.layers else kdb.Region()
+    if gates.is_empty() and mim.is_empty():
+        raise CheckError(f"{top.name}: no device (poly over diff) and no MIM unit, so there is nothing for a ring "
+                         "to guard")
+    devices = {"pmos": gates.overlapping(nwell), "nmos": gates.not_overlapping(nwell), "MIM unit": mim}
 
     # RINGS OF EACH KIND
     # On sg13g2 tap and diff are one layer, so device diffusion lands among the taps. A tap
     # shape with a hole is a ring, one under a gate is device diffusion, and any other is
     # a ring that does not close.
-    result = RingResult(top.name, devices=gates.count())
+    result = RingResult(top.name, devices=gates.count() + mim.count())
     reasons = []
     taps = {"substrate": (tap - nwell).merged(), "nwell": (tap & nwell).merged()}
     for kind in KINDS:
@@ -68,16 +71,18 @@ def check_file(path, kit_name):
                 loose.insert(polygon)
         result.rings[kind] = rings
         open_shapes = loose.not_interacting(gates).count()
-        guarded = devices[GUARDED[kind]]
-        outside = guarded.not_inside(holes.merged()).count()
-        if open_shapes:
-            reasons.append(f"ring not closed: {_plural(open_shapes, f'open {kind} tap shape')}")
-        elif guarded.count() and not rings:
-            reasons.append(f"ring not closed: no {kind} ring around "
-                           f"{_plural(guarded.count(), GUARDED[kind] + ' device')}")
-        elif outside:
-            reasons.append(f"device outside the ring: {outside} of "
-                           f"{_plural(guarded.count(), GUARDED[kind] + ' device')} outside every {kind} ring")
+        for name in GUARDED[kind]:
+            guarded = devices[name]
+            what = name if name == "MIM unit" else f"{name} device"
+            outside = guarded.not_inside(holes.merged()).count()
+            if open_shapes:
+                reasons.append(f"ring not closed: {_plural(open_shapes, f'open {kind} tap shape')}")
+                break
+            if guarded.count() and not rings:
+                reasons.append(f"ring not closed: no {kind} ring around {_plural(guarded.count(), what)}")
+            elif outside:
+                reasons.append(f"device outside the ring: {outside} of {_plural(guarded.count(), what)} "
+                               f"outside every {kind} ring")
 
     # VERDICT
     result.passed = not reasons

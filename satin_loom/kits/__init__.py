@@ -42,6 +42,10 @@ class Kit:
 
         return getattr(importlib.import_module(f".{self.name}", __package__), name, {})
 
+    def mim_stack(self):
+        """Layers and device of the kit's MIM capacitor, or {} on a kit without one."""
+        return self._table("MIM_STACK")
+
     def min_length(self, model):
         return self._table("MIN_LENGTH").get(model, self.rule("gate_length"))
 

@@ -99,6 +99,43 @@ RULES = {
     "met3_via2_enclosure": Rule(0.005, "M3.c"),
     "met3_via2_enclosure_end": Rule(0.05, "M3.c1"),
     "met3_area": Rule(0.144, "M3.d"),
+    "via3_size": Rule(0.19, "V3.a"),
+    "via3_space": Rule(0.22, "V3.b"),
+    "met3_via3_enclosure": Rule(0.005, "V3.c"),
+    "met3_via3_enclosure_end": Rule(0.05, "V3.c1"),
+    "met4_via3_enclosure": Rule(0.005, "M4.c"),
+    "met4_via3_enclosure_end": Rule(0.05, "M4.c1"),
+    "met4_width": Rule(0.20, "M4.a"),
+    "met4_space": Rule(0.21, "M4.b"),
+    "met4_area": Rule(0.144, "M4.d"),
+    "via4_size": Rule(0.19, "V4.a"),
+    "via4_space": Rule(0.22, "V4.b"),
+    "met4_via4_enclosure": Rule(0.005, "V4.c"),
+    "met4_via4_enclosure_end": Rule(0.05, "V4.c1"),
+    "met5_via4_enclosure": Rule(0.005, "M5.c"),
+    "met5_via4_enclosure_end": Rule(0.05, "M5.c1"),
+    "met5_width": Rule(0.20, "M5.a"),
+    "met5_space": Rule(0.21, "M5.b"),
+    "met5_area": Rule(0.144, "M5.d"),
+    "topvia1_size": Rule(0.42, "TV1.a"),
+    "topvia1_space": Rule(0.42, "TV1.b"),
+    "met5_topvia1_enclosure": Rule(0.10, "TV1.c"),
+    "met5_topvia1_enclosure_end": Rule(0.10, "TV1.c"),
+    "topmet1_topvia1_enclosure": Rule(0.42, "TV1.d"),
+    "topmet1_topvia1_enclosure_end": Rule(0.42, "TV1.d"),
+    "topmet1_width": Rule(1.64, "TM1.a"),
+    "topmet1_space": Rule(1.64, "TM1.b"),
+    "mim_via_size": Rule(0.42, "TV1.a"),  # Vmim, drawn as the kit's PCell does
+    "mim_via_space": Rule(0.84, "Magic Vmim grid"),
+    "topmet1_mim_via_enclosure": Rule(0.42, "TV1.d"),
+    "mim_width": Rule(1.14, "MIM.a"),
+    "mim_space": Rule(0.60, "MIM.b"),
+    "plate_space": Rule(0.60, "M5.f"),  # wide Metal5 plates, width and run over 10 um
+    "plate_mim_enclosure": Rule(0.60, "MIM.c"),
+    "mim_cut_enclosure": Rule(0.36, "MIM.d"),
+    "mim_top_metal_space": Rule(0.60, "MIM.e"),  # unrelated TopMetal1
+    "mim_top_cut_space": Rule(1.117, "MIM.c + MIM.d + M5.b"),  # TopVia1 to Vmim, Magic
+    "mim_track_cut_space": Rule(0.81, "MIM.i"),  # Via4, Magic
     "implant_diff_enclosure": Rule(0.18, "pSD.c"),
     "implant_tap_enclosure": Rule(0.03, "pSD.c1"),  # ptap, P+Activ outside NWell
     "implant_gate_enclosure": Rule(0.30, "pSD.i"),
@@ -123,6 +160,23 @@ DEVICES = {
 MIN_LENGTH = {
     "sg13_lv_nmos": 0.13,
     "sg13_lv_pmos": 0.13,
+}
+
+# MIM STACK
+# cap_cmim: MIM on a Metal5 bottom plate, Vmim up to a TopMetal1 top plate. The array's
+# tracks run on Metal4 under the plates, over a Metal3 shield where they carry a top plate.
+# Side limits are those of Magic's device generator.
+MIM_STACK = {
+    "model": "cap_cmim",
+    "bottom": "met5",
+    "top": "topmet1",
+    "plate_cut": "mim_via",
+    "top_cut": "topvia1",
+    "track": "met4",
+    "track_cut": "via4",
+    "shield": "met3",  # plate under the top-plate wiring
+    "shield_cut": "via3",
+    "side": (2.0, 30.0),
 }
 
 KIT = Kit(

@@ -122,6 +122,23 @@ RULES = {
     "lvt_gate_space": Rule(0.18, "lvtn.3a"),
     "lvt_pdiff_space": Rule(0.235, "lvtn.3b"),
     "lvt_area": Rule(0.265, "lvtn.13"),
+    "via3_size": Rule(0.20, "via3.1_a"),
+    "via3_space": Rule(0.20, "via3.2"),
+    "met3_via3_enclosure": Rule(0.06, "via3.4"),
+    "met3_via3_enclosure_end": Rule(0.09, "via3.5"),
+    "met4_via3_enclosure": Rule(0.065, "m4.3"),
+    "met4_via3_enclosure_end": Rule(0.065, "m4.3"),
+    "met4_width": Rule(0.30, "m4.1"),
+    "met4_space": Rule(0.30, "m4.2"),
+    "met4_area": Rule(0.24, "m4.4a"),
+    "mim_width": Rule(1.0, "capm.1"),
+    "mim_space": Rule(0.84, "capm.2a"),
+    "plate_space": Rule(1.2, "capm.2b"),  # bottom plate to bottom plate
+    "plate_mim_enclosure": Rule(0.14, "capm.3"),
+    "mim_cut_enclosure": Rule(0.14, "capm.4"),
+    "mim_top_cut_space": Rule(0.14, "capm.5"),  # via3 off the capm
+    "mim_track_cut_space": Rule(0.10, "capm.8"),  # via2
+    "mim_metal_space": Rule(1.34, "capm.11"),  # Magic's value; sky130A_mr.drc asks 0.5
     "ptap_distance": Rule(15.0, "LU.2"),
     "ntap_distance": Rule(15.0, "LU.3"),
 }
@@ -149,6 +166,23 @@ MIN_LENGTH = {
     "sky130_fd_pr__nfet_01v8_lvt": 0.15,
     "sky130_fd_pr__pfet_01v8": 0.15,
     "sky130_fd_pr__pfet_01v8_lvt": 0.35,
+}
+
+# MIM STACK
+# cap_mim_m3_1: capm on a met3 bottom plate, via3 up to a met4 top plate. The array's
+# tracks run on met2 under the plates, over a met1 shield where they carry a top plate.
+# Side limits are those of Magic's device generator.
+MIM_STACK = {
+    "model": "sky130_fd_pr__cap_mim_m3_1",
+    "bottom": "met3",
+    "top": "met4",
+    "plate_cut": "via3",
+    "top_cut": "via3",
+    "track": "met2",
+    "track_cut": "via2",
+    "shield": "met1",  # plate under the top-plate wiring
+    "shield_cut": "via1",
+    "side": (2.0, 30.0),
 }
 
 KIT = Kit(

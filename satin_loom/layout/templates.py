@@ -20,14 +20,19 @@ def metal_pad(kit, metal, cut):
     return _up(kit, size / 2 + side), _up(kit, size / 2 + end)
 
 
+# metal -> (cut up from it, metal above)
+ABOVE = {"met1": ("via1", "met2"), "met2": ("via2", "met3"), "met3": ("via3", "met4"), "met4": ("via4", "met5"),
+         "met5": ("topvia1", "topmet1")}
+
+
 def via_pads(kit, lower, upper):
     """Half sizes of the pads on both metals of one via, grown to meet the minimum area."""
-    cut = {"met1": "via1", "met2": "via2"}[lower]
+    cut = ABOVE[lower][0]
     pads = []
     for metal in (lower, upper):
         half_x, half_y = metal_pad(kit, metal, cut)
         half_x = max(half_x, kit.rule(f"{metal}_width") / 2)
-        area = kit.rule(f"{metal}_area")
+        area = kit.rules[f"{metal}_area"].value if f"{metal}_area" in kit.rules else 0.0
         if 4 * half_x * half_y < area:
             half_y = _up(kit, area / (4 * half_x))
         pads.append((half_x, half_y))
@@ -37,7 +42,7 @@ def via_pads(kit, lower, upper):
 def draw_via(canvas, lower, x, y):
     """One via cut from lower to the metal above, centred at (x, y), with its pads."""
     kit = canvas.kit
-    upper = {"met1": "met2", "met2": "met3"}[lower]
+    upper = ABOVE[lower][1]
     cut, ((lx, ly), (ux, uy)) = via_pads(kit, lower, upper)
     half = kit.rule(f"{cut}_size") / 2
     canvas.box(cut, x - half, y - half, x + half, y + half)
@@ -45,11 +50,12 @@ def draw_via(canvas, lower, x, y):
     canvas.box(upper, x - ux, y - uy, x + ux, y + uy)
 
 
-def draw_via_stack(canvas, x, y, top="met3"):
-    """Vias from met1 up to top, stacked at one point."""
-    draw_via(canvas, "met1", x, y)
-    if top == "met3":
-        draw_via(canvas, "met2", x, y)
+def draw_via_stack(canvas, x, y, top="met3", bottom="met1"):
+    """Vias from bottom up to top, stacked at one point."""
+    metal = bottom
+    while metal != top:
+        draw_via(canvas, metal, x, y)
+        metal = ABOVE[metal][1]
 
 
 @dataclass(frozen=True)

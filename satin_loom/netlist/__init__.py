@@ -53,6 +53,25 @@ def render_mirror(params):
     )
 
 
+def render_array(params):
+    from ..primitives.capacitor_array import check
+
+    kit, _ = check(params)
+    side = f"{params.side:g}"
+    size = f"W={side} L={side}" if kit.name == "sky130" else f"w={side}u l={side}u"
+    return _env.get_template("capacitor_array.spice.j2").render(
+        cell=params.cell_name(),
+        model=kit.mim_stack()["model"],
+        size=size,
+        side=side,
+        columns=params.columns,
+        rows=params.rows,
+        ports=params.ports(),
+        groups=[{"name": name, "units": units} for name, units in params.groups],
+        dummies=2 * (params.columns + params.rows) + 4,
+    )
+
+
 def render_mirror_bench(kit_name):
     """Bench deck holding every mirror of the kit, each wide-swing biased with its own sources."""
     from ..cells import MIRROR_BENCH, MIRROR_REFERENCE_UA, MIRRORS
@@ -74,3 +93,46 @@ def render_mirror_bench(kit_name):
             "reference_ua": f"{MIRROR_REFERENCE_UA[cell]:g}",
         })
     return _env.get_template("mirror_bench.sp.j2").render(kit=kit.name, mirrors=mirrors, **MIRROR_BENCH[kit.name])
+
+
+def render_array_bench(kit_name):
+    """Bench deck holding every capacitor array of the kit, one instance for each plate driven."""
+    from ..cells import ARRAYS
+    from ..kits import get_kit
+    from ..primitives.capacitor_array import SHIELD, check
+
+    kit = get_kit(kit_name)
+    arrays = []
+    for params in ARRAYS[kit.name]:
+        check(params)
+        cell = params.cell_name()
+        names = [name for name, _ in params.groups]
+
+        # ratios of consecutive groups of one side, the second over the first (CIP / CSP)
+        if len(names) % 2:
+            raise ValueError(f"{cell}: {len(names)} groups do not form pairs of one side")
+        ratios = []
+        for denominator, numerator in zip(names[::2], names[1::2]):
+            if denominator[-1] != numerator[-1]:
+                raise ValueError(f"{cell}: {denominator} and {numerator} are not on one side")
+            ratios.append({"side": denominator[-1].lower(), "numerator": numerator, "denominator": denominator})
+        if len({ratio["side"] for ratio in ratios}) != len(ratios):
+            raise ValueError(f"{cell}: two pairs on one side ({', '.join(names)})")
+
+        # every port that is not a plate is sensed on its own, the shield first
+        plates = {f"{name}_{plate}" for name in names for plate in ("TOP", "BOT")}
+        shields = [port for port in params.ports() if port not in plates]
+        if SHIELD not in shields:
+            raise ValueError(f"{cell}: no shield port {SHIELD}")
+        shields.remove(SHIELD)
+        arrays.append({
+            "cell": cell,
+            "net": cell.removeprefix("cap_").removesuffix(f"_{kit.name}"),
+            "ports": params.ports(),
+            "groups": names,
+            "shields": [SHIELD] + shields,
+            "ratios": ratios,
+        })
+    shields = list(dict.fromkeys(shield for array in arrays for shield in array["shields"]))
+    return _env.get_template("cap_array_bench.sp.j2").render(kit=kit.name, arrays=arrays, shields=shields,
+                                                              frequency=1e6)

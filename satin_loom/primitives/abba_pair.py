@@ -7,7 +7,7 @@ from ..kits import get_kit
 from ..layout.builder import Builder
 from ..layout.draw import to_dbu
 from ..layout.grids import placement_grid, routing_grid
-from ..layout.templates import draw_mos_unit, draw_via, mos_geometry, tap_width, via_pads
+from ..layout.templates import draw_mos_unit, draw_via, draw_via_stack, mos_geometry, tap_width, via_pads
 from .guard_ring import check_tap_distance, draw_body, implant_box, ring_inner
 from .params import ParameterError, check_count, check_grid, check_kind, check_range
 
@@ -76,15 +76,22 @@ def check(params):
 
 
 def unit_order(params):
-    """Unit letters of each row, left to right: ABBA repeated.
+    """Unit letters of each row, left to right, in groups of ABBA or BAAB.
 
-    The second row is the first one's mirror image across the shared buses. ABBA reads the
-    same both ways, so every drain column meets its own drain over the buses.
+    The second row is the first one's mirror image across the shared buses, with the same
+    letter in every column, so every drain column meets its own drain over the buses. In
+    two rows the right half of the groups is the left half turned round with A and B
+    swapped (ABBA BAAB), so that A and B each have one unit next to the dummies at every
+    row end. One row, and the middle group of an odd count, keep ABBA.
     """
     groups = params.fingers // (4 * params.rows)
-    first = "ABBA" * groups
+    blocks = ["ABBA"] * groups
+    if params.rows == 2:
+        for index in range(groups // 2):
+            blocks[index] = "BAAB" if index % 2 else "ABBA"
+            blocks[groups - 1 - index] = "ABBA" if index % 2 else "BAAB"
     dummies = "D" * params.dummies
-    rows = [dummies + first + dummies]
+    rows = [dummies + "".join(blocks) + dummies]
     if params.rows == 2:
         rows.append(rows[0])
     return rows
@@ -188,14 +195,26 @@ def generate(params):
             if straps:
                 ends = [min(ends[0], straps[letter]), max(ends[1], straps[letter])]
             builder.route(routing, [(ends[0], n(y)), (ends[1], n(y))])
+            # The pins stand at column 2, inside both buses; a pin at column 1 would lengthen
+            # the bus that starts there.
             if row == 0:
-                x = g.pitch
+                x = 2 * g.pitch
                 builder.pin(f"G{letter}", "met2", x - bus_x, y - bus_half, x + bus_x, y + bus_half)
     for letter, column in straps.items():
         builder.route(routing, [(column, n(gate_bus(letter, 0))), (column, n(gate_bus(letter, 1)))],
                       via_tag=[True, True])
 
     # IMPLANT, RING AND WELL
-    draw_body(builder, params.polarity, params.flavour, diff_box, implant, inner)
+    outer = draw_body(builder, params.polarity, params.flavour, diff_box, implant, inner)
+
+    # Port B's via stack on the upper ring lies beside the far bus of the first row. Where the
+    # rows end in A and B, a second, unlabelled stack on the lower ring gives the far bus of the
+    # second row the same neighbour. Rows of one group end in A at both ends, so the stack there
+    # would only add to GA.
+    units = rows[0].strip("D")
+    if params.rows == 2 and units[0] != units[-1]:
+        stack = builder.template("via_stack_met3", lambda canvas: draw_via_stack(canvas, 0.0, 0.0, "met3"),
+                                 box=(0.0, 0.0, 0.0, 0.0))
+        builder.place_at(stack, kit.snap((outer[0] + outer[2]) / 2), kit.snap(outer[1] + t / 2))
     return builder
 

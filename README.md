@@ -13,7 +13,7 @@ make          # builds every layout and netlist of both kits into build/
 make check    # runs the unit tests, both sign-off runs and the layout checks, then prints signoff/pending
 ```
 
-`make netlists` copies freshly rendered schematics into netlist/ and rendered bench decks into benches/, where they are committed and held to fresh renders by `[[rebuilt]]`. `make layout-checks` runs our own centroid and ring checks over every built cell of both kits (`make centroid-check` and `make ring-check` run one each), and doc/notes/layout_checks.rst gives their rules. `make bench` prints the wall time of the layout build and of each sign-off run, and `make characterise` prints the input pairs' gm and the mirrors' ratio error, output resistance and drain match at every corner.
+`make netlists` copies freshly rendered schematics into netlist/ and rendered bench decks into benches/, where they are committed and held to fresh renders by `[[rebuilt]]`. `make layout-checks` runs our own centroid and ring checks over every built cell of both kits (`make centroid-check` and `make ring-check` run one each), and doc/notes/layout_checks.rst gives their rules. `make bench` prints the wall time of the layout build and of each sign-off run, and `make characterise` prints the input pairs' gm, the mirrors' ratio error, output resistance and drain match, and the capacitor arrays' group capacitances, ratios and plate parasitics at every corner, and the spread of the arrays' ratios over 40 mismatch samples.
 
 ## Tools
 
@@ -27,7 +27,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command), Magic, 
 |---|---|
 | satin_loom/kits | rule tables, layers and device names of each kit |
 | satin_loom/layout | klayout.db templates, laygo2 grids built from the rule tables, the builder and the export of a laygo2 design to klayout.db |
-| satin_loom/primitives | ABBA input pair, cascode mirror and guard rings |
+| satin_loom/primitives | ABBA input pair, cascode mirror, capacitor array and guard rings |
 | satin_loom/checks | centroid and ring checks, read from the written GDS |
 | satin_loom/netlist | Jinja2 schematic templates |
 | netlist/ | committed schematics, one folder per kit |
@@ -59,8 +59,17 @@ The project needs these tools on PATH: `signoff` (the sign-off command), Magic, 
 | mirror_bias_n_sg13g2 | IHP SG13G2 | sg13_lv_nmos | 2 x 1 | 4 : 16 | 2 |
 | mirror_small_p_sg13g2 | IHP SG13G2 | sg13_lv_pmos | 1 x 0.25, cascodes L = 0.5 | 2 : 4 | 1 |
 
+| cell | kit | device | unit side (um) | groups x units | core |
+|---|---|---|---|---|---|
+| cap_integrator_sky130 | SKY130 | cap_mim_m3_1 | 8.5 | CSP, CIP, CSN, CIN x 4 | 4 x 4 |
+| cap_cmfb_sky130 | SKY130 | cap_mim_m3_1 | 6.9 | CCP, CRP, CCN, CRN x 2 | 4 x 2 |
+| cap_integrator_sg13g2 | IHP SG13G2 | cap_cmim | 10 | CSP, CIP, CSN, CIN x 4 | 4 x 4 |
+| cap_cmfb_sg13g2 | IHP SG13G2 | cap_cmim | 8.1 | CCP, CRP, CCN, CRN x 2 | 4 x 2 |
+
 Every pair and mirror sits in the closed guard ring of its polarity (a p-tap ring for NMOS, an n-tap ring in n-well for PMOS), with its ports labelled on met2 (GA, GB, DA, DB and S on a pair; G, C, XA, XB, DA, DB and S on a mirror) and the ring net B taken up a via stack to met3. Two-row pairs stack the second ABBA row as the mirror image of the first across the shared drain and source buses, and the second row takes the gate buses in the other order so that both gates see the same wiring.
 
 The input pairs are sized for the settling budget of the plan, about 2.3 mS of gm at a gm/Id near 20, so some 115 uA a side. On SKY130 nfet_01v8_lvt reaches a gm/Id of 20 at 1.4 uA/um with L = 0.35 um, which gives 80 um. On IHP sg13_lv_nmos at L = 0.25 um needs 60 um for the same gm/Id. doc/notes/input_pair.rst gives the reasons and the gm of the extracted pairs at every corner, which `make characterise` measures.
 
 The mirrors are cascode current mirrors, mirror devices in one row over their cascodes in the next, ABBA or an even spread of A for 1:N. The OTA loads carry 140 uA at the hot corners with a saturation voltage near 0.2 V, which gives 48 um of pfet_01v8 on SKY130 and 64 um of sg13_lv_pmos on IHP at L = 0.5 um. They are drawn in two tiers whose second tier takes the other letters, so that the extracted outputs match to 0.03 fF (`make signoff` on 2026-12-20). doc/notes/cascode_mirror.rst gives the layout, the sizes and the extracted figures.
+
+The capacitor arrays hold the integrator's Cs = Ci of about 0.6 pF a side and the CMFB's Cc = Cr = 0.2 pF a side in common-centroid patterns inside one ring of dummy units, with equal wiring for every unit of a group. Each group's top plate (port NAME_TOP) is meant for the summing node or the control node, and its bottom plate (NAME_BOT), which carries the larger parasitic to the substrate, for the driven side. doc/notes/capacitor_array.rst gives the layout, the ports and the extracted figures.
