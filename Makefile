@@ -20,7 +20,8 @@ layouts: $(VENV)/installed
 netlists: layouts
 	for kit in $(KITS); do cp build/$$kit/netlist/*.spice netlist/$$kit/ && cp build/$$kit/benches/*.sp benches/$$kit/ || exit 1; done
 
-test: $(VENV)/installed
+# The array bench tests run signoff sim, which reads the built layouts
+test: layouts
 	$(PY) -m pytest -q tests
 
 # A run that ends in anything but PASS or OPEN fails the target
