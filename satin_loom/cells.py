@@ -69,9 +69,14 @@ MIRROR_REFERENCE_UA = {
 # core, each row and column holding every group once. The CMFB takes Cc = Cr = 0.2 pF a side:
 # Cr equal to Cc halves the common-mode error every cycle, and Cc + Cr on each output is the
 # 0.4 pF that the settling budget carries. Units near 150 fF and 100 fF: on SKY130 2.0 fF/um2
-# and 0.19 fF/um of edge, on IHP 1.5 fF/um2 and 0.04 fF/um.
-INTEGRATOR = (("CSP", 4), ("CIP", 4), ("CSN", 4), ("CIN", 4))
-CMFB = (("CCP", 2), ("CRP", 2), ("CCN", 2), ("CRN", 2))
+# and 0.19 fF/um of edge, on IHP 1.5 fF/um2 and 0.04 fF/um. The groups are listed P, then N
+# in the other order, so that the N side is the P side's mirror image in the pattern, the
+# tracks and the straps.
+INTEGRATOR = (("CSP", 4), ("CIP", 4), ("CIN", 4), ("CSN", 4))
+CMFB = (("CCP", 2), ("CRP", 2), ("CRN", 2), ("CCN", 2))
+
+# Ratios that the array bench prints: numerator group, denominator group
+RATIOS = {"CIP": "CSP", "CIN": "CSN", "CRP": "CCP", "CRN": "CCN"}
 
 ARRAYS = {
     "sky130": [

@@ -20,13 +20,14 @@ ECHO = re.compile(r'^echo "(\w+) = ', re.M)
 FIGURE = re.compile(r"^(\w+) = (.*)$", re.M)
 RATIO = re.compile(r"_ratio_[a-z0-9]+$")
 
-# DR22 puts the bottom plate on the driven side, so it must carry the larger parasitic to the
-# substrate. On the extracted arrays the least bottom-to-top ratio to SUB is 1.19 (CCP of
-# cap_cmfb_sg13g2), and every SKY130 group is above 2. At 1.1 that group keeps 8 % of
-# margin, and swapped plates, which invert the ratio, read 0.91 or less for every group that
-# passes. To B the top plate is the larger by design, because the shield plate lies under its
-# tracks, so B cannot tell the plates apart.
-PLATE_FACTOR = 1.1
+# The bottom plate goes to the driven side, so it must carry the larger parasitic to the
+# substrate (DR22). The top-plate wiring lies over the shield plate, so what separates the
+# two ports is the bottom plates' own area and edge over the substrate. On the extracted
+# arrays the least bottom-to-top ratio to SUB is 2.1 (CRN of cap_cmfb_sg13g2), and every
+# SKY130 group is above 3.7. At 1.5 that group keeps 40 % of margin, and swapped plates, which
+# invert the ratio, read 0.48 or less for every group. To B the top plate is the larger by
+# design, because the shield plate lies under its tracks, so B cannot tell the plates apart.
+PLATE_FACTOR = 1.5
 
 
 def bench_names(kit_name):

@@ -80,12 +80,29 @@ def test_unknown_kit_is_refused():
         render_array_bench("nokit")
 
 
-@pytest.mark.parametrize("names", [("CSP", "CIP", "CSN"), ("CSP", "CIN", "CSN", "CIP"), ("CSP", "CIP", "CSN", "CIP2")])
-def test_groups_that_do_not_pair_by_side_are_refused(names, monkeypatch):
+def odd_array(names, monkeypatch):
     odd = ArrayParams("sky130", tuple((name, 4) for name in names), 4, len(names), 8.5, name="cap_odd_sky130")
     monkeypatch.setitem(cells.ARRAYS, "sky130", [odd])
-    with pytest.raises(ValueError, match="cap_odd_sky130"):
+
+
+@pytest.mark.parametrize("names, ratios, message", [
+    (("CA", "CB", "CC", "CD"), None, "no ratio"),
+    (("CSP", "CIP", "CCP", "CRP"), {"CIP": "CSP", "CRP": "CCP"}, "two ratios on one side"),
+])
+def test_groups_without_one_ratio_a_side_are_refused(names, ratios, message, monkeypatch):
+    odd_array(names, monkeypatch)
+    if ratios:
+        monkeypatch.setattr(cells, "RATIOS", ratios)
+    with pytest.raises(ValueError, match=f"cap_odd_sky130: {message}"):
         render_array_bench("sky130")
+
+
+@pytest.mark.parametrize("names", [("CSP", "CIP", "CIN", "CSN"), ("CIN", "CSN", "CSP", "CIP")])
+def test_ratios_put_ci_over_cs_in_any_group_order(names, monkeypatch):
+    odd_array(names, monkeypatch)
+    deck = render_array_bench("sky130")
+    assert "let cap_odd_sky130_ratio_p = cap_odd_sky130_cip_ff / cap_odd_sky130_csp_ff" in deck
+    assert "let cap_odd_sky130_ratio_n = cap_odd_sky130_cin_ff / cap_odd_sky130_csn_ff" in deck
 
 
 # FIGURES FROM THE STAND-IN
@@ -103,10 +120,13 @@ def test_stand_in_values_read_back(kit, tmp_path):
                 assert figures[f"{prefix}_bottom{suffix(port)}_ff"] == pytest.approx(values["bottom"], rel=1e-3)
                 assert figures[f"{prefix}_top{suffix(port)}_ff"] == pytest.approx(values["top"], rel=1e-3)
 
-        # second group of each pair over the first
-        for first in range(0, len(params.groups), 2):
-            side = params.groups[first][0][-1].lower()
-            ratio = known(first + 1, SHIELD)["ff"] / known(first, SHIELD)["ff"]
+        # CI over CS and CR over CC on each side
+        order = [name for name, _ in params.groups]
+        for numerator, denominator in cells.RATIOS.items():
+            if numerator not in order:
+                continue
+            side = numerator[-1].lower()
+            ratio = known(order.index(numerator), SHIELD)["ff"] / known(order.index(denominator), SHIELD)["ff"]
             assert figures[f"{cell}_ratio_{side}"] == pytest.approx(ratio, rel=1e-3)
             assert figures[f"{cell}_ratio_{side}_error_pct"] == pytest.approx((ratio - 1) * 100, rel=1e-3)
 

@@ -26,26 +26,31 @@ every row and every column holds each group once (rows from the bottom).
     D a b c d D
     D D D D D D
 
-Here a to d are CSP, CIP, CSN and CIN of the integrator. The CMFB's 4 x 2 core
-holds CCP, CRP, CCN and CRN as ``a b c d`` over ``d c b a``.
+Here a to d are CSP, CIP, CIN and CSN of the integrator. The groups are listed
+P first and then N in the other order, so that the pattern's mirror image about
+its vertical axis turns every P group into its N twin, and the tracks and straps
+below follow the same order. The CMFB's 4 x 2 core holds CCP, CRP, CRN and CCN
+as ``a b c d`` over ``d c b a``.
 
 Plates and wiring
 -----------------
 
 Every unit has one stub from its top plate down into the channel under its row
 and one stub from its bottom plate up into the channel over it, both on the
-unit's centre line. A channel holds, from the top, the top-plate tracks of the
-row above it, a shield track and the bottom-plate tracks of the row below it, so
-the wires of the two plates never cross. Each stub ends with its cut on its own
+unit's centre line. A channel holds, from the top, a shield track, the
+top-plate tracks of the row above it, a second shield track and the
+bottom-plate tracks of the row below it, so the wires of the two plates never
+cross. The dummies' stubs end on the shield tracks. Each stub ends with its cut on its own
 group's track, so every unit of a group has the same stub and the same cuts
 (``tests/test_capacitor_array.py`` compares the plate metal and the cuts of
 every unit). A track runs from its strap to its group's farthest unit in that
 row. A unit and its mirror image stand in columns that add up to the same
 number, so every group has the same length of track in all. The top-plate
-straps stand on the left of the array and the bottom-plate straps on the
-right, with a shield strap innermost on each side.
+straps stand on the left of the array and the bottom-plate straps on the right,
+each set between two shield straps, so that the first and the last group have
+the same kind of neighbours.
 
-The top-plate tracks are held 1.2 um apart and 1.5 um from the shield, because
+The top-plate tracks are held 1.2 um apart and from the shields, because
 at the least spacing neighbouring met2 tracks coupled about 0.1 fF per um, some
 30 fF between the integrator's top plates in a first layout. The bottom-plate
 tracks keep the least pitch, since every bottom plate is driven.
@@ -138,26 +143,26 @@ budget carries (DR19). Its array holds four groups of two units near 100 fF,
      - 8.5 um
      - 4 x 4
      - 10.0 by 22.7 um
-     - 11615 um2
+     - 11415 um2
    * - cap_cmfb_sky130
      - 6.9 um
      - 4 x 2
      - 8.4 by 21.1 um
-     - 6540 um2
+     - 6257 um2
    * - cap_integrator_sg13g2
      - 10 um
      - 4 x 4
      - 11.8 by 23.4 um
-     - 13449 um2
+     - 13186 um2
    * - cap_cmfb_sg13g2
      - 8.1 um
      - 4 x 2
      - 9.9 by 21.5 um
-     - 7432 um2
+     - 7091 um2
 
 The areas are from ``signoff run --only drc,lvs,pex`` on 2026-12-20. The
-channels take more than half of the height, and the arrays are three to four
-times the MIM area. All four arrays pass drc, lvs and pex in both ``signoff
+channels take more than half of the height, and the arrays are 3.7 to 5.5
+times their MIM area. All four arrays pass drc, lvs and pex in both ``signoff
 run``\ s with parasitics "c", the centroid check with the rule for arrays, and
 the ring check.
 
@@ -173,33 +178,32 @@ enter it. Each plate's parasitic is read the same way into B and into SUB. No
 sign-off row uses the bench. The figures below are from ``make characterise``
 on 2026-12-20.
 
-.. list-table:: Capacitance of the first group of each array (fF)
+.. list-table:: Capacitance of each group (fF); the ss and ff pairs of IHP differ by under 0.3 fF
    :header-rows: 1
 
-   * - cell
+   * - cell, groups
      - tt
      - ss_hot, ss_cold
      - ff_hot, ff_cold
-   * - cap_integrator_sky130 (CSP)
-     - 625.62
-     - 709.19
-     - 548.13
-   * - cap_cmfb_sky130 (CCP)
-     - 207.94
-     - 236.82
-     - 181.34
-   * - cap_integrator_sg13g2 (CSP)
-     - 610.04
-     - 670.18, 669.88
-     - 550.15, 549.91
-   * - cap_cmfb_sg13g2 (CCP)
-     - 201.03
-     - 220.76, 220.67
-     - 181.39, 181.31
+   * - cap_integrator_sky130, CSP CIP CIN CSN
+     - 625.52 to 625.54
+     - 709.10 to 709.12
+     - 548.04 to 548.06
+   * - cap_cmfb_sky130, CCP CRP CRN CCN
+     - 207.90 to 207.91
+     - 236.78 to 236.79
+     - 181.30 to 181.31
+   * - cap_integrator_sg13g2, CSP CIP CIN CSN
+     - 609.87 to 609.88
+     - 669.71 to 670.02
+     - 549.74 to 550.00
+   * - cap_cmfb_sg13g2, CCP CRP CRN CCN
+     - 200.96 to 200.97
+     - 220.59 to 220.70
+     - 181.24 to 181.32
 
-The other groups of each array lie within 0.2 fF of the first. The ratio
-errors from 1 (CI/CS and CR/CC on each side) are under 0.03 % at every corner,
-and the mismatch spread over 40 fixed-seed samples at tt is a few times larger.
+The ratio errors from 1 (CI/CS and CR/CC on each side) are under 0.005 % at
+every corner, far under the mismatch spread over 40 fixed-seed samples at tt.
 SKY130's cap_mim_m3_1 carries a mismatch term and signoff loads IHP's capacitor
 mismatch library, so both kits' ratios vary.
 
@@ -212,30 +216,27 @@ mismatch library, so both kits' ratios vary.
      - IHP error
      - IHP sigma
    * - CIP/CSP
-     - -0.011
+     - -0.0027
      - 0.030
-     - -0.022
+     - -0.0021
      - 0.061
    * - CIN/CSN
-     - -0.001
+     - 0.0000
      - 0.033
-     - -0.001
+     - -0.0012
      - 0.068
    * - CRP/CCP
-     - -0.015
+     - -0.0040
      - 0.057
-     - -0.029
+     - -0.0029
      - 0.096
    * - CRN/CCN
-     - -0.002
+     - 0.0005
      - 0.052
-     - -0.001
+     - -0.0009
      - 0.116
 
-The P side errs more than the N side, because the first group of each array
-(CSP, CCP) reads 0.07 to 0.13 fF more than the second. That was not traced.
-
-.. list-table:: Bottom and top plate to SUB and to B (fF, every corner)
+.. list-table:: Bottom and top plate to SUB and to B at tt (fF; the same at every corner)
    :header-rows: 1
 
    * - group
@@ -244,84 +245,87 @@ The P side errs more than the N side, because the first group of each array
      - IHP to SUB
      - IHP to B
    * - CSP
-     - 10.57 / 4.49
-     - 15.60 / 31.63
-     - 7.54 / 5.94
-     - 17.30 / 24.53
+     - 10.45 / 2.16
+     - 16.26 / 35.05
+     - 7.44 / 2.78
+     - 18.34 / 29.35
    * - CIP
-     - 10.97 / 2.67
-     - 5.41 / 29.21
-     - 8.02 / 3.44
-     - 6.67 / 21.99
-   * - CSN
-     - 10.73 / 2.93
-     - 5.36 / 30.47
-     - 7.71 / 3.79
-     - 6.61 / 23.00
+     - 10.96 / 2.37
+     - 5.97 / 29.76
+     - 7.99 / 3.02
+     - 7.55 / 22.44
    * - CIN
-     - 17.42 / 5.11
-     - 6.11 / 36.15
-     - 13.46 / 5.59
-     - 7.32 / 29.81
+     - 10.72 / 2.57
+     - 5.97 / 31.02
+     - 7.68 / 3.26
+     - 7.54 / 23.44
+   * - CSN
+     - 15.09 / 2.77
+     - 9.95 / 39.60
+     - 11.72 / 3.53
+     - 11.10 / 33.10
    * - CCP
-     - 4.21 / 1.96
-     - 6.64 / 13.11
-     - 3.04 / 2.55
-     - 7.86 / 10.75
+     - 4.21 / 0.99
+     - 6.76 / 14.52
+     - 3.03 / 1.25
+     - 8.13 / 12.72
    * - CRP
-     - 4.02 / 1.12
-     - 1.98 / 11.92
-     - 2.92 / 1.43
-     - 2.06 / 8.73
-   * - CCN
-     - 4.02 / 1.19
-     - 1.84 / 12.60
-     - 2.90 / 1.50
-     - 1.89 / 9.31
+     - 4.08 / 1.00
+     - 2.05 / 12.11
+     - 2.95 / 1.29
+     - 2.23 / 8.83
    * - CRN
-     - 6.79 / 2.18
-     - 3.00 / 15.54
-     - 5.27 / 2.40
-     - 4.02 / 13.46
+     - 4.08 / 1.09
+     - 1.98 / 12.75
+     - 2.93 / 1.39
+     - 2.11 / 9.36
+   * - CCN
+     - 6.13 / 1.33
+     - 4.16 / 16.75
+     - 4.78 / 1.64
+     - 5.15 / 14.59
 
-The top plates carry 22 to 36 fF to the shield on the integrator, most of it
+The top plates carry 22 to 40 fF to the shield on the integrator, most of it
 from the shield plate under their tracks. That is the price of keeping the
-summing nodes off the substrate, and the sizing must count it in the OTA's
-input capacitance. The P and N sides differ: CSP + CIP carry 68.0 fF in all
-against 74.7 fF for CSN + CIN on SKY130 (55.9 against 62.2 fF on IHP), because
-CIN's strap is the outermost and its track the lowest of each channel. The
-outermost straps also couple to the ring, which is why CIN and CRN read the
-most to SUB on both plates.
+summing nodes off the substrate, and the sizing must count it in the
+capacitance of the summing nodes. The first and the last group of each array
+read more than the middle two, because their tracks and straps lie beside
+shields. The two sides are not equal: CSP + CIP carry 64.8 fF to B in all
+against 70.6 fF for CIN + CSN on SKY130 (51.8 against 56.5 fF on IHP). The
+last top-plate track of each channel lies next to the middle shield, which the
+dummies' bottom stubs reach, while the first lies next to a shield that only
+the edge dummies' top stubs reach.
 
 Checks of the figures
 ---------------------
 
 The plate orientation (DR22) is checked on its own, because the MIM model
 gives the same plate-to-plate value whichever plate is which. The bottom-plate
-port's capacitance to SUB must exceed the top-plate port's by a factor of 1.1.
-The least measured ratio is 1.19 (CCP of cap_cmfb_sg13g2), and every SKY130
-group is above 2.1. Swapped plates invert the ratio, so every group that passes
-reads 0.91 or less swapped and fails. ``tests/test_cap_array_bench.py`` runs
-the bench at tt, holds all sixteen groups to the factor, and fails them with
-the plates swapped. To B the top plate is the larger by design, so B cannot
-tell the plates apart.
+port's capacitance to SUB must exceed the top-plate port's by a factor of 1.5.
+The top-plate wiring lies over the shield plate, so what separates the two
+ports is the bottom plates' own area and edge over the substrate. The least
+measured ratio is 2.1 (CRN of cap_cmfb_sg13g2), and every SKY130 group is above
+3.7. Swapped plates invert the ratio, so every group reads 0.48 or less swapped
+and fails. ``tests/test_cap_array_bench.py`` runs the bench at tt, holds all
+sixteen groups to the factor, and fails them with the plates swapped. To B the
+top plate is the larger by design, so B cannot tell the plates apart.
 
 The same test compares the extracted CSP of each integrator at tt with a hand
 calculation from the kit's coefficients and the drawn unit, within 0.85 to
 1.15 of it. On SKY130 the SkyWater SKY130 PDK SPICE models give 2.00 fF/um2 and
 0.19 fF/um of edge at tt (camimc and cpmimc) on the side less 0.025 um
-(m3_dw), 600.4 fF for four units, against 625.6 fF extracted (1.042). Magic adds
-a met4-to-met3 term of about 6.8 fF a unit across the capm, which is shielded
-by the capm in the real device. On IHP the IHP SG13G2 open PDK capacitor models
-give 1.5 fF/um2 and 0.04 fF/um (cmim_core), 606.4 fF against 610.0 fF extracted
+(m3_dw), 600.4 fF for four units, against 625.5 fF extracted (1.042). Magic adds
+a met4-to-met3 term of about 6.8 fF a unit across the capm, which the capm
+shields in the real device. On IHP the IHP SG13G2 open PDK capacitor models
+give 1.5 fF/um2 and 0.04 fF/um (cmim_core), 606.4 fF against 609.9 fF extracted
 (1.006). A second test runs the bench deck on ideal stand-in capacitors and reads
 them back within 0.1 %.
 
 Open points
 -----------
 
-* The arrays are three to four times their MIM area. Channels shared between
+* The arrays are 3.7 to 5.5 times their MIM area. Channels shared between
   the rows, or the top-plate tracks run on a higher metal, would shrink them,
   at the cost of the shielding above.
-* The first group's top plate reads more to SUB than the others on IHP
-  (5.94 fF against 3.44 to 3.79 fF for CIP and CSN), which was not traced.
+* The sides differ by some 6 fF in top-plate capacitance to B (see above). The
+  sizing should carry both sides' figures.

@@ -97,7 +97,7 @@ def render_mirror_bench(kit_name):
 
 def render_array_bench(kit_name):
     """Bench deck holding every capacitor array of the kit, one instance for each plate driven."""
-    from ..cells import ARRAYS
+    from ..cells import ARRAYS, RATIOS
     from ..kits import get_kit
     from ..primitives.capacitor_array import SHIELD, check
 
@@ -108,16 +108,13 @@ def render_array_bench(kit_name):
         cell = params.cell_name()
         names = [name for name, _ in params.groups]
 
-        # ratios of consecutive groups of one side, the second over the first (CIP / CSP)
-        if len(names) % 2:
-            raise ValueError(f"{cell}: {len(names)} groups do not form pairs of one side")
-        ratios = []
-        for denominator, numerator in zip(names[::2], names[1::2]):
-            if denominator[-1] != numerator[-1]:
-                raise ValueError(f"{cell}: {denominator} and {numerator} are not on one side")
-            ratios.append({"side": denominator[-1].lower(), "numerator": numerator, "denominator": denominator})
+        # ratios from the cell list, one for each side
+        ratios = [{"side": numerator[-1].lower(), "numerator": numerator, "denominator": denominator}
+                  for numerator, denominator in RATIOS.items() if numerator in names and denominator in names]
+        if not ratios:
+            raise ValueError(f"{cell}: no ratio of its groups ({', '.join(names)}) in RATIOS")
         if len({ratio["side"] for ratio in ratios}) != len(ratios):
-            raise ValueError(f"{cell}: two pairs on one side ({', '.join(names)})")
+            raise ValueError(f"{cell}: two ratios on one side ({', '.join(names)})")
 
         # every port that is not a plate is sensed on its own, the shield first
         plates = {f"{name}_{plate}" for name in names for plate in ("TOP", "BOT")}

@@ -98,11 +98,9 @@ def pattern(groups, columns, rows):
 
     # pair tokens, each group spread evenly over the sequence
     pairs = {name: units // 2 for name, units in groups}
-    count = sum(pairs.values())
     tokens = sorted(((index + 0.5) / pairs[name], order, name)
                     for order, (name, _) in enumerate(groups) for index in range(pairs[name]))
     sequence = [name for _, _, name in tokens]
-    assert len(sequence) == count
 
     # first half of the sites in row order, each row turned by half a row from the one below
     grid = [[None] * columns for _ in range(rows)]
@@ -158,10 +156,11 @@ def geometry(kit, side, tracks):
     bottom, top, plate_cut, top_cut = stack["bottom"], stack["top"], stack["plate_cut"], stack["top_cut"]
     track_metal, track_cut = stack["track"], stack["track_cut"]
     plate = rule("plate_mim_enclosure")
+    metal_space = rule("mim_metal_space") if "mim_metal_space" in kit.rules else 0.0
 
     # Magic holds any bottom-plate metal that does not enclose the MIM off it (capm.11), a
     # stub included, so the plate grows on the stub's side until the stub clears the MIM.
-    neck = max(plate, rule("mim_metal_space") if "mim_metal_space" in kit.rules else 0.0)
+    neck = max(plate, metal_space)
 
     # plate cuts on a square grid inside the MIM
     size = rule(f"{plate_cut}_size")
@@ -188,34 +187,30 @@ def geometry(kit, side, tracks):
     pad = max(rule(f"{top_cut}_size") / 2 + rule(f"{bottom}_{top_cut}_enclosure_end"),
               math.sqrt(rule(f"{bottom}_area")) / 2 if f"{bottom}_area" in kit.rules else 0.0)
 
-    # first top track: its via stack clears the MIM and the bottom plate above it, and one
-    # wide pitch more keeps it well inside the shield plate, whose edge there is the bottom
-    # plate's
+    # first track, a shield: its via stack clears the MIM and the bottom plate above it
     top_clearance = _up(max(
-        rule("mim_metal_space") + pad if "mim_metal_space" in kit.rules else 0.0,
+        metal_space + pad,
         rule("mim_track_cut_space") + rule(f"{track_cut}_size") / 2,
         rule("mim_top_cut_space") + rule(f"{top_cut}_size") / 2,
         plate + rule("plate_space") + pad,
-    )) + wide_pitch
+    ))
 
     # unit pitch: plates apart by their own rule, top plates by theirs
-    gap = max(rule("plate_space"), rule("mim_metal_space") - plate if "mim_metal_space" in kit.rules else 0.0)
+    gap = max(rule("plate_space"), metal_space - plate)
     overhang = max(top_plate - side / 2, 0.0)
     gap = max(gap, rule(f"{top}_space") + 2 * overhang - 2 * plate)
     if "mim_top_metal_space" in kit.rules:
         gap = max(gap, rule("mim_top_metal_space") + overhang - 2 * plate)
     x_pitch = _up(side + 2 * plate + gap, 0.05)
-    channel = top_clearance + (tracks + 1) * wide_pitch + (tracks - 1) * track_pitch + track + 2 * track + neck
+    channel = top_clearance + (tracks + 2) * wide_pitch + (tracks - 1) * track_pitch + track + 2 * track + neck
     y_pitch = _up(side + channel, 0.05)
 
     # straps beside the array, on the bottom-plate metal
     strap = bottom_stub
     strap_pitch = wide_pitch
-    strap_clearance = _up(max(rule("mim_metal_space") if "mim_metal_space" in kit.rules else 0.0,
-                              plate + rule("plate_space")) + strap + track)
+    strap_clearance = _up(max(metal_space, plate + rule("plate_space")) + strap + track)
     return Geometry(side, plate, neck, cuts, top_plate, top_stub, bottom_stub, track, track_pitch, wide_pitch, reach,
-                    top_clearance,
-                    x_pitch, y_pitch, strap, strap_pitch, strap_clearance)
+                    top_clearance, x_pitch, y_pitch, strap, strap_pitch, strap_clearance)
 
 
 def generate(params):
@@ -239,48 +234,48 @@ def generate(params):
         return round(column * shape.x_pitch, 6), round(row * shape.y_pitch, 6)
 
     # TRACKS OF EACH CHANNEL
-    # Channel c lies under row c. From the top: the top-plate tracks of row c, a shield, and
-    # the bottom-plate tracks of row c - 1. Top stubs come down into it and bottom stubs come
-    # up, so the two plates' wires never cross, and a dummy's stubs of either row end on the
-    # shield. A track runs from its strap to its group's farthest unit in the row, so every
+    # Channel c lies under row c. From the top: a shield, the top-plate tracks of row c, a
+    # shield, and the bottom-plate tracks of row c - 1. Top stubs come down into it and bottom
+    # stubs come up, so the two plates' wires never cross. A dummy's top stub ends on the
+    # first shield and its bottom stub on the middle one, clear of the active stubs of its
+    # column. A track runs from its strap to its group's farthest unit in the row, so every
     # group has the same length of track in all, because a unit and its mirror image stand
-    # in columns that add up to the same number. The outer channels hold only the shield.
+    # in columns that add up to the same number. The outer channels hold one shield each.
     half = params.side / 2
     count = len(names)
 
     def tracks(channel):
         first = channel * shape.y_pitch - half - shape.top_clearance
-        middle = first - (count - 1) * shape.wide_pitch - shape.wide_pitch
-        levels = {}
-        if channel < rows:
-            levels.update({f"{name}_TOP": first - index * shape.wide_pitch for index, name in enumerate(names)
-                           if name in sites[channel]})
-        if channel > 0:
-            levels.update({f"{name}_BOT": middle - shape.wide_pitch - index * shape.track_pitch
-                           for index, name in enumerate(names) if name in sites[channel - 1]})
-        return [round(middle, 6)], {net: round(y, 6) for net, y in levels.items()}
+        middle = first - (count + 1) * shape.wide_pitch
+        if channel == 0:
+            return [round(first, 6)], {}
+        if channel == rows:
+            return [round(middle, 6)], {}
+        levels = {f"{name}_TOP": first - (index + 1) * shape.wide_pitch for index, name in enumerate(names)
+                  if name in sites[channel]}
+        levels.update({f"{name}_BOT": middle - shape.wide_pitch - index * shape.track_pitch
+                       for index, name in enumerate(names) if name in sites[channel - 1]})
+        return [round(first, 6), round(middle, 6)], {net: round(y, 6) for net, y in levels.items()}
 
     channels = [tracks(channel) for channel in range(rows + 1)]
 
     # STRAPS
-    # top-plate straps on the left, bottom-plate straps on the right, a shield strap innermost on each side
+    # top-plate straps on the left, bottom-plate straps on the right, in the order of the
+    # groups between two shield straps, so that the first and the last group have the same
+    # neighbours
     left_edge, right_edge = -half, centre(columns - 1, 0)[0] + half
-    left = {SHIELD: left_edge - shape.strap_clearance}
-    right = {SHIELD: right_edge + shape.strap_clearance}
-    for index, name in enumerate(names):
-        left[f"{name}_TOP"] = left[SHIELD] - (index + 1) * shape.strap_pitch
-        right[f"{name}_BOT"] = right[SHIELD] + (index + 1) * shape.strap_pitch
-    left = {net: round(x, 6) for net, x in left.items()}
-    right = {net: round(x, 6) for net, x in right.items()}
+    inner = (left_edge - shape.strap_clearance, right_edge + shape.strap_clearance)
+    left = {f"{name}_TOP": round(inner[0] - (index + 1) * shape.strap_pitch, 6) for index, name in enumerate(names)}
+    right = {f"{name}_BOT": round(inner[1] + (index + 1) * shape.strap_pitch, 6) for index, name in enumerate(names)}
+    shields = [round(inner[0] - (count + 1) * shape.strap_pitch, 6), round(inner[0], 6), round(inner[1], 6),
+               round(inner[1] + (count + 1) * shape.strap_pitch, 6)]
 
     # RING
-    ring_x = (min(left.values()) - shape.strap - RING_GAP, max(right.values()) + shape.strap + RING_GAP)
     lowest, highest = channels[0][0][0], channels[rows][0][0]
-    ring_y = (lowest - shape.track - RING_GAP, highest + shape.track + RING_GAP)
-    inner = tuple(kit.snap(value) for value in (ring_x[0], ring_y[0], ring_x[1], ring_y[1]))
-    outer = draw_ring(builder, "substrate", inner)
-    tap = tap_width(kit)
-    ring_rows = (kit.snap(outer[1] + tap / 2), kit.snap(outer[3] - tap / 2))
+    ring = (shields[0] - shape.strap - RING_GAP, lowest - shape.track - RING_GAP,
+            shields[-1] + shape.strap + RING_GAP, highest + shape.track + RING_GAP)
+    outer = draw_ring(builder, "substrate", tuple(kit.snap(value) for value in ring))
+    ring_top = kit.snap(outer[3] - tap_width(kit) / 2)
 
     # UNITS AND THEIR STUBS
     # D D D ... D around the core; every unit has one top stub down and one bottom stub up,
@@ -297,7 +292,7 @@ def generate(params):
             group = sites[row][column]
             below, above = channels[row], channels[row + 1]
             top_y = below[1][f"{group}_TOP"] if group else below[0][0]
-            bottom_y = above[1][f"{group}_BOT"] if group else above[0][0]
+            bottom_y = above[1][f"{group}_BOT"] if group else above[0][-1]
 
             # top stub down to its track
             builder.rect(top, x - shape.top_stub, top_y - shape.top_stub, x + shape.top_stub, y - shape.top_plate + 0.01)
@@ -311,11 +306,11 @@ def generate(params):
     # TRACKS AND STRAPS
     reach = shape.top_stub + shape.track
     spans = {}  # net -> [lowest y, highest y] of its strap
-    for channel, (shields, levels) in enumerate(channels):
-        for y in shields:
-            builder.rect(track_metal, left[SHIELD] - shape.reach, y - shape.track, right[SHIELD] + shape.reach,
+    for channel, (shield_levels, levels) in enumerate(channels):
+        for y in shield_levels:
+            builder.rect(track_metal, shields[0] - shape.reach, y - shape.track, shields[-1] + shape.reach,
                          y + shape.track)
-            for x in (left[SHIELD], right[SHIELD]):
+            for x in shields:
                 builder.place_at(track_via, x, y)
         for net, y in levels.items():
             strap_x = left.get(net, right.get(net))
@@ -333,9 +328,9 @@ def generate(params):
         builder.rect(bottom, x - shape.strap, low - shape.reach, x + shape.strap, high + shape.reach)
         builder.pin(net, bottom, x - shape.strap, high - shape.strap, x + shape.strap, high + shape.strap)
 
-    x = left[SHIELD]
-    for x in (left[SHIELD], right[SHIELD]):
+    for x in shields:
         builder.rect(bottom, x - shape.strap, lowest - shape.reach, x + shape.strap, highest + shape.reach)
+    x = shields[1]
     builder.pin(SHIELD, bottom, x - shape.strap, highest - shape.strap, x + shape.strap, highest + shape.strap)
 
     # SHIELD UNDER THE TOP-PLATE WIRING
@@ -345,24 +340,25 @@ def generate(params):
     shield_cut = builder.template("shield_cut", lambda canvas: _draw_cut(canvas, stack["shield_cut"]),
                                   box=(0.0, 0.0, 0.0, 0.0))
     margin = shape.strap + SHIELD_MARGIN
-    plate_left = min(left.values()) - margin
+    plate_left = shields[0] - margin
     plate_right = centre(columns - 2, 0)[0] + shape.top_stub + SHIELD_MARGIN
-    for channel in range(1, rows):
-        (middle,), _ = channels[channel]
+    carrying = [channel for channel in range(1, rows) if any(net in left for net in channels[channel][1])]
+    for channel in carrying:
+        first, middle = channels[channel][0]
         builder.rect(plate, plate_left, middle - shape.wide_pitch + 2 * shape.track, plate_right,
                      channel * shape.y_pitch - half - shape.plate)
-        for x in [left[SHIELD]] + [centre(column, 0)[0] + shape.x_pitch / 2 for column in range(columns - 2)]:
-            builder.place_at(shield_cut, x, middle)
-    builder.rect(plate, plate_left, channels[1][0][0] - shape.track, left[SHIELD] + margin,
-                 channels[rows - 1][0][0] + shape.track)
+        for y in (first, middle):
+            for x in shields[:2] + [centre(column, 0)[0] + shape.x_pitch / 2 for column in range(columns - 2)]:
+                builder.place_at(shield_cut, x, y)
+    builder.rect(plate, plate_left, channels[carrying[0]][0][1] - shape.track, shields[1] + margin,
+                 channels[carrying[-1]][0][0] + shape.track)
 
     # substrate ring to its own port
     ring_stack = builder.template("ring_stack", lambda canvas: draw_via_stack(canvas, 0.0, 0.0, bottom),
                                   box=(0.0, 0.0, 0.0, 0.0))
     x = kit.snap((outer[0] + outer[2]) / 2)
-    builder.place_at(ring_stack, x, ring_rows[1])
-    builder.pin(SUBSTRATE, bottom, x - shape.strap, ring_rows[1] - shape.strap, x + shape.strap,
-                ring_rows[1] + shape.strap)
+    builder.place_at(ring_stack, x, ring_top)
+    builder.pin(SUBSTRATE, bottom, x - shape.strap, ring_top - shape.strap, x + shape.strap, ring_top + shape.strap)
     return builder
 
 

@@ -61,10 +61,10 @@ The project needs these tools on PATH: `signoff` (the sign-off command), Magic, 
 
 | cell | kit | device | unit side (um) | groups x units | core |
 |---|---|---|---|---|---|
-| cap_integrator_sky130 | SKY130 | cap_mim_m3_1 | 8.5 | CSP, CIP, CSN, CIN x 4 | 4 x 4 |
-| cap_cmfb_sky130 | SKY130 | cap_mim_m3_1 | 6.9 | CCP, CRP, CCN, CRN x 2 | 4 x 2 |
-| cap_integrator_sg13g2 | IHP SG13G2 | cap_cmim | 10 | CSP, CIP, CSN, CIN x 4 | 4 x 4 |
-| cap_cmfb_sg13g2 | IHP SG13G2 | cap_cmim | 8.1 | CCP, CRP, CCN, CRN x 2 | 4 x 2 |
+| cap_integrator_sky130 | SKY130 | cap_mim_m3_1 | 8.5 | CSP, CIP, CIN, CSN x 4 | 4 x 4 |
+| cap_cmfb_sky130 | SKY130 | cap_mim_m3_1 | 6.9 | CCP, CRP, CRN, CCN x 2 | 4 x 2 |
+| cap_integrator_sg13g2 | IHP SG13G2 | cap_cmim | 10 | CSP, CIP, CIN, CSN x 4 | 4 x 4 |
+| cap_cmfb_sg13g2 | IHP SG13G2 | cap_cmim | 8.1 | CCP, CRP, CRN, CCN x 2 | 4 x 2 |
 
 Every pair and mirror sits in the closed guard ring of its polarity (a p-tap ring for NMOS, an n-tap ring in n-well for PMOS), with its ports labelled on met2 (GA, GB, DA, DB and S on a pair; G, C, XA, XB, DA, DB and S on a mirror) and the ring net B taken up a via stack to met3. Two-row pairs stack the second ABBA row as the mirror image of the first across the shared drain and source buses, and the second row takes the gate buses in the other order so that both gates see the same wiring.
 
