@@ -318,3 +318,33 @@ def test_command_line_fails_without_signoff(monkeypatch, capsys):
     monkeypatch.setattr(characterise.shutil, "which", lambda name: None)
     assert main(["--kit", "sky130"]) == 2
     assert "signoff: not found" in capsys.readouterr().err
+
+
+# MISMATCH SIGMA AGAINST THE KIT'S COEFFICIENTS
+# One unit's relative sigma: on SKY130 sw_mm_cmim / sqrt(wc lc) with sw_mm_cmim = 4.7e-3 and the
+# side grown by sw_cap_mim_dw = 0.15 um (the SkyWater SKY130 PDK continuous models, which signoff
+# loads); on IHP 0.01 / sqrt(w l in um2) (cap_carea_mm of the IHP SG13G2 capacitor mismatch
+# library). A ratio of groups of n and m independent units spreads by that times
+# sqrt(1/n + 1/m). Forty samples put the measured sigma within about 0.66 to 1.36 of the true
+# one (99.9 %), so a band of 0.6 to 1.5 holds it and still fails a factor of 2.
+
+def hand_ratio_sigma_pct(kit, params, numerator, denominator):
+    units = dict(params.groups)
+    if kit == "sky130":
+        unit = 4.7e-3 / (params.side + 0.15)
+    else:
+        unit = 0.01 / params.side
+    return 100 * unit * (1 / units[numerator] + 1 / units[denominator]) ** 0.5
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_mismatch_sigma_matches_the_kit_coefficients(kit, tmp_path):
+    sigmas = ratio_sigmas(simulate(kit, "tt", samples=40, out=tmp_path / "mismatch"))
+    for params in cells.ARRAYS[kit]:
+        names = [name for name, _ in params.groups]
+        for numerator, denominator in cells.RATIOS.items():
+            if numerator not in names:
+                continue
+            measured = sigmas[f"{params.cell_name()}_ratio_{numerator[-1].lower()}"]
+            hand = hand_ratio_sigma_pct(kit, params, numerator, denominator)
+            assert 0.6 < measured / hand < 1.5, f"{numerator}/{denominator}: {measured:.4g} % against {hand:.4g} %"

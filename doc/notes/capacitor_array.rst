@@ -321,6 +321,16 @@ give 1.5 fF/um2 and 0.04 fF/um (cmim_core), 606.4 fF against 609.9 fF extracted
 (1.006). A second test runs the bench deck on ideal stand-in capacitors and reads
 them back within 0.1 %.
 
+A third test runs the 40 mismatch samples and holds each ratio's sigma within
+0.6 to 1.5 of a hand value. One unit spreads by 4.7e-3 / sqrt(wc lc) on SKY130,
+with the side grown by 0.15 um (sw_mm_cmim and sw_cap_mim_dw of the continuous
+models that signoff loads), and by 0.01 / sqrt(w l) in um on IHP (cap_carea_mm
+of the capacitor mismatch library). A ratio of groups of n and m units spreads
+by that times sqrt(1/n + 1/m), which gives 0.038 % and 0.067 % for the SKY130
+integrator and CMFB and 0.071 % and 0.124 % for IHP. The measured sigmas lie at
+0.78 to 0.96 of these. Forty samples hold a sigma to about 0.66 to 1.36 of its
+true value, so the band still fails a factor of 2.
+
 Open points
 -----------
 
@@ -329,3 +339,6 @@ Open points
   at the cost of the shielding above.
 * The sides differ by some 6 fF in top-plate capacitance to B (see above). The
   sizing should carry both sides' figures.
+* All eight measured ratio sigmas lie under their hand values (0.78 to 0.96 of
+  them). Each alone is within the spread of 40 samples, but all eight together
+  hint at draws shared between the samples or the units, which was not traced.
