@@ -185,7 +185,7 @@ def test_extracted_group_matches_the_hand_value(kit, extracted):
     name, units = params.groups[0]
     hand = units * hand_unit_ff(kit, params.side)
     measured = extracted(kit)[f"{params.cell_name()}_{name.lower()}_ff"]
-    assert 0.85 < measured / hand < 1.15, f"{name}: {measured:g} fF extracted, {hand:g} fF by hand"
+    assert 0.85 < measured / hand < 1.15, f"{name}: {measured:g} fF extracted, {hand:g} fF from the kit's coefficients"
 
 
 @pytest.mark.parametrize("kit, cell, group", [(kit, cell, group) for kit in KITS for cell, group in groups(kit)])
