@@ -3,8 +3,10 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := build/venv
 PY := $(VENV)/bin/python
 KITS := sky130 sg13g2
+CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+JOBS ?= 8
 
-.PHONY: all layouts netlists check test signoff layout-checks centroid-check ring-check bench characterise clean
+.PHONY: all layouts netlists check test signoff layout-checks centroid-check ring-check bench characterise tables sizing clean
 
 all: layouts
 
@@ -46,7 +48,7 @@ ring-check: layouts
 
 layout-checks: centroid-check ring-check
 
-check: test signoff layout-checks
+check: test sizing signoff layout-checks
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -74,6 +76,27 @@ characterise: layouts
 	  done; done; \
 	  for kit in $(KITS); do $(PY) -m satin_loom.characterise --kit $$kit --corner tt --samples 40 || exit 1; done; \
 	} | tee build/characterise.txt
+
+# SIZING
+# Each signoff sim below is one ngspice process at a time, so up to JOBS run side by side. SIM
+# takes kit, bench and corner; a failed run prints its output, and exit 255 stops xargs.
+SIM = log=build/$$0/runs/$$1_$$2.txt; signoff sim signoff/ota_$$0.toml $$1 --corner $$2 --out build/$$0/runs/$$1_$$2 \
+  >$$log 2>&1 || { cat $$log; exit 255; }
+# gm/Id tables: the gmid bench at every corner, merged into the committed CSV files.
+tables: layouts
+	for kit in $(KITS); do mkdir -p build/$$kit/runs; for corner in $(CORNERS); do echo "$$kit gmid $$corner"; done; done \
+	  | xargs -P $(JOBS) -n 3 sh -c '$(SIM)'
+	for kit in $(KITS); do $(PY) -m satin_loom.sizing.tables merge --kit $$kit build/$$kit/runs || exit 1; done
+
+# Operating points of the bias candidates at every corner and the settling cross-check at tt
+# and ss_hot, then the budgets, build/<kit>/sizing.json and doc/notes/sizing_<kit>.rst
+sizing: layouts
+	{ for kit in $(KITS); do \
+	    mkdir -p build/$$kit/runs; \
+	    for corner in $(CORNERS); do echo "$$kit biasop $$corner"; done; \
+	    for corner in tt ss_hot; do echo "$$kit settlecheck $$corner"; done; \
+	  done; } | xargs -P $(JOBS) -n 3 sh -c '$(SIM)'
+	for kit in $(KITS); do $(PY) -m satin_loom.sizing --kit $$kit --runs build/$$kit/runs || exit 1; done
 
 clean:
 	rm -rf build spec

@@ -13,11 +13,13 @@ grade them. The calculations and runs behind DR14 to DR18 are in
 So far the project holds the kit rule tables, the layout templates and their
 export, the guard rings, the ABBA input pair, the cascode mirror, the capacitor
 arrays, the switches, transmission gates, boosted switches and shielded bias
-lines, signed off for DRC, LVS and extraction on both kits, and the centroid
+lines, signed off for DRC, LVS and extraction on both kits, the centroid
 and ring checks with the planted faults ``ring_segment_cut`` and
-``cap_dummy_dropped``. Of the rows below DR7, DR22 and DR23 are built. The OTA,
-its CMFB and bias, the sizing code, the benches, the model and the other
-planted faults are not built yet. A row changes
+``cap_dummy_dropped``, and the first sizing step (gm/Id tables, the settling
+budget with its transient cross-check, and the budget of each candidate bias
+reference, ``doc/notes/sizing.rst``). Of the rows below DR7, DR22 and DR23 are
+built. The OTA, its CMFB and bias, the rest of the sizing, the benches, the
+model and the other planted faults are not built yet. A row changes
 state only when its covering test or run exists and passes on both kits. DR16 and DR17
 are also rows of the project's own sign-off configurations
 (``release_after_pd`` and ``phase_margin_phase1``), open until their benches
@@ -47,7 +49,13 @@ they bear on.
        numbers.
      - Sizing test that both budgets close on both kits. Settling and supply
        rows at all five corners.
-     - not built yet
+     - budgets built, not closed: ``make sizing`` computes both margins for
+       every candidate on both kits from operating points at every corner,
+       and no candidate closes (closest the switched-capacitor resistor,
+       -16.1 % and -16.4 % on SKY130, -13.6 % and -14.8 % on IHP). Even a
+       reference that fits every corner misses the supply row by 8.9 % and
+       16.2 %, so the conflict stands open in ``plan:sizing``
+       (``doc/notes/sizing.rst``). The rows are not built.
    * - DR2
      - A release bench that starts from all nodes at 0 V turns the bias loop on
        without its start-up device, and a self-referenced 0.1 % band passes a
@@ -149,7 +157,9 @@ they bear on.
        tone frequencies, and the model clips both at the measured swing.
      - Sizing test. Model bench.
      - not built yet; the integrator array's CI/CS ratio, which the model
-       will take, is measured by ``make characterise``
+       will take, is measured by ``make characterise``. Sizing part one takes
+       a step of twice the plan's expected Vref (0.30 V on SKY130, 0.18 V on
+       IHP) until part three fixes Vref from both integrators
    * - DR11
      - Unity DC feedback in the offset and AC benches biases the input at VCM,
        a point the integrator never uses and at which the IHP stack does not
@@ -174,7 +184,15 @@ they bear on.
        settling budget, and the settling row wins, so Cs is the largest that
        keeps the settling margin.
      - Sizing test. Settling row on IHP.
-     - not built yet
+     - partly built: the budget carries the extracted Cs at every corner, and
+       ``make sizing`` prints the kT/C noise of the drawn Cs at 85 C (65.6 dB
+       for a sine of 0.09 V peak on IHP at ff_hot) and the worst settling
+       against Cs at the closest candidate's tail. With the 2 pF load and the
+       extracted parasitics, a larger Cs costs little: on IHP 1.59 pF settles
+       in 47.3 ns against 45.4 ns with the drawn 0.61 pF, and 0.76 to 0.94 pF
+       is the fastest. Cs stays as drawn until the stack is sized, and the
+       choice is left to sizing part three with the noise. The settling row is
+       not built
    * - DR14
      - With no rule for VCMI across corners, a fixed VCMI puts the tail in
        triode at ss_cold or the IHP input pair in triode at the hot corners,
@@ -195,7 +213,12 @@ they bear on.
      - The settle bench stretches the measured phase 2 to at least 200 ns and
        centres the band on the value at its end. The 40 ns limit stays.
      - Settling row. Tail-halved fault must fail it.
-     - not built yet
+     - budget and cross-check built: the budget's settling time is the last
+       exit from a band centred on the final value and is not capped by the
+       phase, and the ``settlecheck`` bench stretches phase 2 to 200 ns and
+       centres its band on the value at the end. Its stand-in test fails a
+       band centred on the start. The settle bench and the fault are not
+       built
    * - DR16
      - After a long power-down the floating outputs leak to VSS while the
        control node is held at VDD, so Cc starts near -VDD and the refresh
@@ -227,7 +250,10 @@ they bear on.
        capacitor of a switched-capacitor resistor.
      - Bias-loop transient at all corners with and without the pin
        capacitance. Release and supply rows.
-     - not built yet
+     - not built yet; sizing part one chose no reference, so the largest RBIAS
+       pin capacitance was not computed. The switched-capacitor resistor, the
+       closest candidate, needs 7.4 pF (SKY130) or 6.2 pF (IHP) switched and a
+       hold capacitor of 67 or 56 pF (DR28)
    * - DR19
      - The settling budget left out the output nodes' own capacitance. In phase
        2 the CMFB puts Cr across Cc, so each output carries Cc + Cr, about
@@ -237,8 +263,10 @@ they bear on.
      - The budget takes the output-node capacitance as an argument, and its
        cross-check transient carries Cc and Cr.
      - Sizing cross-check. Settling row.
-     - not built yet; the CMFB arrays hold Cc = Cr = 0.2 pF a side
-       (``doc/notes/capacitor_array.rst``)
+     - budget and cross-check built: the budget takes Cc + Cr, the plate
+       parasitics and the coupling between the sides from the extracted
+       arrays, and the ``settlecheck`` transient carries both extracted arrays
+       (``doc/notes/sizing.rst``). The settling row is not built
    * - DR20
      - The constant-gm loop's current law is ambiguous in moderate inversion.
        The weak-inversion and square laws give 1.25 and 1.56 times the current
@@ -249,7 +277,11 @@ they bear on.
        core, tail mirror and input pair on kit devices at every corner, with
        the reference at its corner value. A closed-form law is only a check.
      - Sizing reference budget. Supply row.
-     - not built yet
+     - built: every candidate's tail and gm come from operating points of the
+       core, tail mirror and extracted input pair at every corner, and the
+       two laws are printed beside them (RBIAS tail at the hottest corner 1.26
+       and 1.40 times tt against 1.21 and 1.33 by the laws). The supply row is
+       not built
    * - DR21
      - A 15 % tolerance on the budget's cross-check is wider than the few
        percent of margin the reference decision rests on, so a 14 % optimistic
@@ -259,7 +291,10 @@ they bear on.
        and a candidate is taken only when both margins exceed the measured
        disagreement.
      - Sizing cross-check.
-     - not built yet
+     - built: ``make sizing`` fails above 5 %, and the budget agrees with the
+       transient within 0.7 % at tt and ss_hot on both kits, after three
+       additions computed apart from the transient (``doc/notes/sizing.rst``).
+       The measured disagreement is the margin a candidate must clear
    * - DR22
      - The kit's MIM model gives the same plate-to-plate value whichever plate
        is which, and the bottom plate's own parasitic is under the routing

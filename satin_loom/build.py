@@ -11,6 +11,7 @@ from .netlist import (render_array, render_array_bench, render_mirror, render_mi
                       render_switch)
 from .netlist.bias_line import render_coupling_bench, render_line
 from .netlist.boosted import render_boosted, render_boosted_bench
+from .netlist.settle_check import render_settle_check
 from .netlist.switch_bench import render_switch_bench
 from .primitives import abba_pair, bias_line, boosted_switch, capacitor_array, cascode_mirror, switch
 
@@ -50,6 +51,7 @@ def bench_decks(kit_name):
         "boosted": ("boosted.sp", render_boosted_bench(kit.name, [(params.cell_name(), params)
                                                                    for params in BOOSTED[kit.name]])),
         "biasline": ("bias_line.sp", render_coupling_bench(kit.name, BIAS_LINES[kit.name])),
+        "settlecheck": ("settle_check.sp", render_settle_check(kit)),
     }
 
 

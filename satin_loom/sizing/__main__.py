@@ -1,0 +1,200 @@
+"""make sizing: the settling cross-check, the reference budget and the noise of one kit."""
+
+import argparse
+import datetime
+import json
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+from ..kits import KitError, get_kit
+from . import SizingError, crosscheck, data, integrator, noise, reference, spec
+from .settling import requirement, settling_time
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# The noise figures: the sampling capacitor's kT/C at 85 C for a range of differential Vref
+# around the plan's expectation (part three fixes Vref), with a sine of Vref peak at the input
+# as in the plan's reading of equation 5.3. The ideal loop's peak SQNR is the plan's run; part
+# three recomputes it.
+NOISE_TEMP_C = 85
+OSR = 32
+VREF_RANGE_V = (0.08, 0.10, 0.12, 0.14, 0.16)
+IDEAL_SQNR_DB = (64, 65)
+FLOOR_TAIL_A = (50e-6, 1e-3)
+FLOOR_BISECTIONS = 20  # 1 nA on the tail
+PAIR_SCALES = (0.75, 1.5, 2.0, 3.0)  # the pair's width against the drawn one, for the floor study
+# Cs = Ci against the drawn value; 2.6 is about the 1.6 pF that would keep IHP's kT/C noise 6 dB
+# under the ideal loop's SQNR
+CS_SCALES = (0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.6)
+
+
+def noise_table(kit):
+    """kT/C noise of the drawn Cs at the corners at 85 C, for every Vref of the range."""
+    corners = spec.corners(kit)
+    rows = []
+    for corner, values in corners.items():
+        if values["temp"] != NOISE_TEMP_C:
+            continue
+        cs = data.GROUP_F[kit.name]["integrator"][values["process"]]
+        power = noise.in_band_power(cs, NOISE_TEMP_C, OSR)
+        rows.append({"corner": corner, "cs_f": cs, "noise_uv": power ** 0.5 * 1e6,
+                     "snr_db": {f"{vref:g}": noise.snr_db(vref, cs, NOISE_TEMP_C, OSR) for vref in VREF_RANGE_V}})
+    if not rows:
+        raise SizingError(f"{kit.name}: no corner at {NOISE_TEMP_C} C")
+    return rows
+
+
+def requirements(kit, tail_a):
+    """The forward budget at every corner for the drawn integrator and the pair at tail_a."""
+    rows = {}
+    for corner in spec.corners(kit):
+        figures = integrator.ota(kit, corner, tail_a)
+        need = requirement(integrator.assemble(kit, corner, figures), figures["gm_id_per_v"])
+        rows[corner] = {key: need[key] for key in ("beta", "load_f", "f_unity_hz", "gm_s", "slew_a", "tail_a")}
+        rows[corner]["gm_id"] = figures["gm_id_per_v"]
+    return rows
+
+
+def cs_study(kit, entry):
+    """Worst settling over the corners with Cs = Ci scaled, the candidate's tail and gm held."""
+    rows = []
+    for scale in CS_SCALES:
+        worst = None
+        for corner, row in entry["corners"].items():
+            figures = integrator.ota(kit, corner, row["tail_a"], row["gm_s"])
+            integ = integrator.assemble(kit, corner, figures)
+            integ = replace(integ, cs=integ.cs * scale, ci=integ.ci * scale)
+            time = settling_time(integ, figures["output_gm_s"], figures["rout_ohm"], figures["pole2_hz"],
+                                 figures["output_slew_a"])
+            if worst is None or time > worst[1]:
+                worst = (corner, time)
+        rows.append({"scale": scale, "cs_f": data.GROUP_F[kit.name]["integrator"]["tt"] * scale,
+                     "corner": worst[0], "settling_s": worst[1]})
+    return rows
+
+
+def floor(kit, runs, limit_s, width_scale=1.0):
+    """A reference that gave every corner exactly the tail it needs: the tail at which the table's
+    pair settles within limit_s at each corner, and the supply that follows with the same
+    estimates as the candidates (bias branches of the RBIAS loop). No reference does better."""
+    loaded = reference.load_runs(kit, runs)
+    rows = {}
+    for corner in spec.corners(kit):
+        def late(tail):
+            return integrator.predict(kit, corner, tail, width_scale=width_scale) > limit_s
+
+        low, high = FLOOR_TAIL_A
+        if late(high):
+            raise SizingError(f"{kit.name} {corner}: even {high * 1e6:g} uA of tail misses {limit_s * 1e9:.3g} ns")
+        for _ in range(FLOOR_BISECTIONS):
+            middle = (low + high) / 2
+            if late(middle):
+                low = middle
+            else:
+                high = middle
+        terms = reference.supply_terms(kit, loaded[corner]["candidates"]["rbias"], high)
+        rows[corner] = {"tail_a": high, "supply_a": sum(term["current_a"] for term in terms)}
+    highest = max(rows, key=lambda corner: rows[corner]["supply_a"])
+    return {"width_scale": width_scale, "corners": rows, "highest": highest,
+            "margin": 1 - rows[highest]["supply_a"] / limit_supply(kit)}
+
+
+def limit_supply(kit):
+    return reference.limit_si(kit, "supply")
+
+
+class CrossCheckError(SizingError):
+    """The settling budget disagrees with its transient by more than the bound (DR21)."""
+
+
+def size(kit, runs):
+    itail = data.SETTLE_CHECK[kit.name]["itail"]
+    check = crosscheck.compare(kit, runs, lambda corner: integrator.predict(kit, corner, itail))
+    disagreement = check["largest"]
+    if not crosscheck.within(disagreement):
+        rows = ", ".join(f"{corner} {row['predicted_s'] * 1e9:.2f} ns predicted against {row['measured_s'] * 1e9:.2f}"
+                         for corner, row in check["corners"].items())
+        raise CrossCheckError(f"{kit.name}: the settling budget disagrees with the transient by {disagreement:.1%}, "
+                              f"more than {crosscheck.BOUND:.0%} (DR21): {rows}")
+    result = reference.budget(kit, runs, lambda corner, tail, gm: integrator.predict(kit, corner, tail, gm),
+                              disagreement)
+    limit_s = result["limits"]["settling_s"]
+    studied = result["chosen"] or result["closest"]
+    study = cs_study(kit, next(entry for entry in result["candidates"] if entry["candidate"] == studied))
+    pair = integrator.input_pair(kit)
+    return {
+        "floor": floor(kit, runs, limit_s * (1 - disagreement)),
+        "floor_widths": [floor(kit, runs, limit_s * (1 - disagreement), scale) for scale in PAIR_SCALES],
+        "kit": kit.name,
+        "made": f"make sizing on {datetime.date.today().isoformat()}",
+        "integrator": {"clock_hz": data.CLOCK_HZ, "phase_s": data.PHASE_S, "accuracy": data.ACCURACY,
+                       "step_v": data.STEP_V[kit.name], "load_diff_f": data.LOAD_DIFF_F,
+                       "slew_share": data.SLEW_SHARE, "groups_f": data.GROUP_F[kit.name],
+                       "cascode": list(data.CASCODE[kit.name]),
+                       "pair": {"cell": pair.cell_name(), "width_um": pair.width * pair.fingers,
+                                "length_um": pair.length}},
+        "crosscheck": check,
+        "crosscheck_bound": crosscheck.BOUND,
+        "crosscheck_tail_a": itail,
+        "requirement": requirements(kit, itail),
+        "cs_study": {"candidate": studied, "rows": study},
+        "reference": result,
+        "noise": {"temp_c": NOISE_TEMP_C, "osr": OSR, "ideal_sqnr_db": IDEAL_SQNR_DB, "rows": noise_table(kit)},
+    }
+
+
+def summary(sized):
+    kit = sized["kit"]
+    lines = []
+    for corner, row in sized["crosscheck"]["corners"].items():
+        lines.append(f"{kit} cross-check {corner}: measured {row['measured_s'] * 1e9:.2f} ns, predicted "
+                     f"{row['predicted_s'] * 1e9:.2f} ns, {row['disagreement']:+.1%}")
+    lines += reference.report(sized["reference"])
+    least = sized["floor"]
+    row = least["corners"][least["highest"]]
+    lines.append(f"{kit} with each corner's own tail: {row['supply_a'] * 1e6:.1f} uA at {least['highest']}, "
+                 f"supply margin {least['margin']:.1%}")
+    for least in sized["floor_widths"]:
+        row = least["corners"][least["highest"]]
+        lines.append(f"{kit} the same with the pair {least['width_scale']:g} times as wide: {row['supply_a'] * 1e6:.1f} "
+                     f"uA at {least['highest']}, supply margin {least['margin']:.1%}")
+    for row in sized["noise"]["rows"]:
+        snr = ", ".join(f"{vref} V {value:.1f} dB" for vref, value in row["snr_db"].items())
+        lines.append(f"{kit} kT/C at {sized['noise']['temp_c']} C, {row['corner']}: Cs {row['cs_f'] * 1e12:.3f} pF, "
+                     f"{row['noise_uv']:.1f} uV in band, SNR {snr}")
+    return lines
+
+
+def write_note(sized, path):
+    from .note import render
+
+    Path(path).write_text(render(sized))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m satin_loom.sizing")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--runs", required=True, help="folder of the signoff sim runs (build/<kit>/runs)")
+    parser.add_argument("--json", help="default build/<kit>/sizing.json")
+    parser.add_argument("--note", help="default doc/notes/sizing_<kit>.rst")
+    args = parser.parse_args(argv)
+    try:
+        kit = get_kit(args.kit)
+        sized = size(kit, Path(args.runs))
+        out = Path(args.json or ROOT / "build" / kit.name / "sizing.json")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(sized, indent=1) + "\n")
+        write_note(sized, args.note or ROOT / "doc" / "notes" / f"sizing_{kit.name}.rst")
+        print("\n".join(summary(sized)))
+    except CrossCheckError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    except (KitError, SizingError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
