@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..kits import KitError, get_kit
 from . import SizingError, crosscheck, data, integrator, noise, reference, spec
-from .settling import requirement, settling_time
+from .settling import requirement, settling_time, supply_limit_a
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -97,11 +97,7 @@ def floor(kit, runs, limit_s, width_scale=1.0):
         rows[corner] = {"tail_a": high, "supply_a": sum(term["current_a"] for term in terms)}
     highest = max(rows, key=lambda corner: rows[corner]["supply_a"])
     return {"width_scale": width_scale, "corners": rows, "highest": highest,
-            "margin": 1 - rows[highest]["supply_a"] / limit_supply(kit)}
-
-
-def limit_supply(kit):
-    return reference.limit_si(kit, "supply")
+            "margin": 1 - rows[highest]["supply_a"] / supply_limit_a(kit)}
 
 
 class CrossCheckError(SizingError):

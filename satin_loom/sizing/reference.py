@@ -10,6 +10,7 @@ import numpy as np
 from ..kits import KitError, get_kit
 from . import SizingError, data, spec
 from .data import input_pair
+from .settling import settling_limit_s, supply_limit_a
 from .spice import figures, header_from_env, run
 
 # CANDIDATES
@@ -657,18 +658,9 @@ def constants_text(kit, derived):
 
 # BUDGET
 
-UNITS = {"ns": 1e-9, "us": 1e-6, "s": 1.0, "uA": 1e-6, "mA": 1e-3, "A": 1.0}
 BISECTIONS = 60
 BISECTION_TOLERANCE = 1e-6  # relative width of the gm bracket
 BRACKET_STEPS = 40
-
-
-def limit_si(kit, name):
-    key, value = spec.limit(kit, name)
-    unit = spec.row(kit, name).get("unit")
-    if key != "max" or unit not in UNITS:
-        raise SizingError(f"{kit.name}: row {name} is a {key} in {unit!r}; a max in {', '.join(UNITS)} expected")
-    return value * UNITS[unit]
 
 
 def run_file(runs, corner):
@@ -872,8 +864,8 @@ def budget(kit, runs, predict, disagreement):
     disagreement = finite(disagreement, "disagreement")
     if disagreement < 0:
         raise SizingError(f"disagreement = {disagreement!r}; a relative disagreement of 0 or more expected")
-    settle_limit = limit_si(kit, "settling")
-    supply_limit = limit_si(kit, "supply")
+    settle_limit = settling_limit_s(kit)
+    supply_limit = supply_limit_a(kit)
     loaded = load_runs(kit, runs)
     candidates = [budget_candidate(kit, candidate, loaded, predict, disagreement, settle_limit, supply_limit)
                   for candidate in CANDIDATES]
