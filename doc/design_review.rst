@@ -51,7 +51,7 @@ they bear on.
        rows at all five corners.
      - budgets built, not closed: ``make sizing`` computes both margins for
        every candidate on both kits from operating points at every corner,
-       and no candidate closes (closest the switched-capacitor resistor,
+       and in its run on 2026-12-20 no candidate closes (closest the switched-capacitor resistor,
        -16.1 % and -16.4 % on SKY130, -13.6 % and -14.8 % on IHP). Even a
        reference that fits every corner misses the supply row by 8.9 % and
        16.2 %, so the conflict stands open in ``plan:sizing``
@@ -185,7 +185,8 @@ they bear on.
        keeps the settling margin.
      - Sizing test. Settling row on IHP.
      - partly built: the budget carries the extracted Cs at every corner, and
-       ``make sizing`` prints the kT/C noise of the drawn Cs at 85 C (65.6 dB
+       ``make sizing`` (run on 2026-12-20) prints the kT/C noise of the drawn
+       Cs at 85 C (65.6 dB
        for a sine of 0.09 V peak on IHP at ff_hot) and the worst settling
        against Cs at the closest candidate's tail. With the 2 pF load and the
        extracted parasitics, a larger Cs costs little: on IHP 1.59 pF settles
@@ -252,7 +253,7 @@ they bear on.
        capacitance. Release and supply rows.
      - not built yet; sizing part one chose no reference, so the largest RBIAS
        pin capacitance was not computed. The switched-capacitor resistor, the
-       closest candidate, needs 7.4 pF (SKY130) or 6.2 pF (IHP) switched and a
+       closest candidate, needs (``make sizing`` on 2026-12-20) 7.4 pF (SKY130) or 6.2 pF (IHP) switched and a
        hold capacitor of 67 or 56 pF (DR28)
    * - DR19
      - The settling budget left out the output nodes' own capacitance. In phase
@@ -279,7 +280,8 @@ they bear on.
      - Sizing reference budget. Supply row.
      - built: every candidate's tail and gm come from operating points of the
        core, tail mirror and extracted input pair at every corner, and the
-       two laws are printed beside them (RBIAS tail at the hottest corner 1.26
+       two laws are printed beside them (``make sizing`` on 2026-12-20: RBIAS
+       tail at the hottest corner 1.26
        and 1.40 times tt against 1.21 and 1.33 by the laws). The supply row is
        not built
    * - DR21
@@ -291,8 +293,9 @@ they bear on.
        and a candidate is taken only when both margins exceed the measured
        disagreement.
      - Sizing cross-check.
-     - built: ``make sizing`` fails above 5 %, and the budget agrees with the
-       transient within 0.7 % at tt and ss_hot on both kits, after three
+     - built: ``make sizing`` fails above 5 %, and in its run on 2026-12-20
+       the budget agrees with the transient within 0.7 % at tt and ss_hot on
+       both kits, after three
        additions computed apart from the transient (``doc/notes/sizing.rst``).
        The measured disagreement is the margin a candidate must clear
    * - DR22
