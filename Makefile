@@ -79,21 +79,22 @@ characterise: layouts
 
 # SIZING
 # Each signoff sim below is one ngspice process at a time, so up to JOBS run side by side. SIM
-# takes kit, bench and corner; a failed run prints its output, and exit 255 stops xargs.
-SIM = log=build/$$0/runs/$$1_$$2.txt; signoff sim signoff/ota_$$0.toml $$1 --corner $$2 --out build/$$0/runs/$$1_$$2 \
-  >$$log 2>&1 || { cat $$log; exit 255; }
+# takes kit, bench and corner; a failed run prints its output, and exit 255 stops xargs. The
+# stack bench probes the devices of a schematic OTA by name, so it runs on schematics.
+SIM = log=build/$$0/runs/$$1_$$2.txt; view=; [ $$1 = stack ] && view=--schematic; \
+  signoff sim signoff/ota_$$0.toml $$1 --corner $$2 $$view --out build/$$0/runs/$$1_$$2 >$$log 2>&1 || { cat $$log; exit 255; }
 # gm/Id tables: the gmid bench at every corner, merged into the committed CSV files.
 tables: layouts
 	for kit in $(KITS); do mkdir -p build/$$kit/runs; for corner in $(CORNERS); do echo "$$kit gmid $$corner"; done; done \
 	  | xargs -P $(JOBS) -n 3 sh -c '$(SIM)'
 	for kit in $(KITS); do $(PY) -m satin_loom.sizing.tables merge --kit $$kit build/$$kit/runs || exit 1; done
 
-# Operating points of the bias candidates at every corner and the settling cross-check at tt
-# and ss_hot, then the budgets, build/<kit>/sizing.json and doc/notes/sizing_<kit>.rst
+# Operating points of the bias candidates and of the sized stack at every corner, and the settling
+# cross-check at tt and ss_hot, then the budgets, build/<kit>/sizing.json and doc/notes/sizing_<kit>.rst
 sizing: layouts
 	{ for kit in $(KITS); do \
 	    mkdir -p build/$$kit/runs; \
-	    for corner in $(CORNERS); do echo "$$kit biasop $$corner"; done; \
+	    for corner in $(CORNERS); do echo "$$kit biasop $$corner"; echo "$$kit stack $$corner"; done; \
 	    for corner in tt ss_hot; do echo "$$kit settlecheck $$corner"; done; \
 	  done; } | xargs -P $(JOBS) -n 3 sh -c '$(SIM)'
 	for kit in $(KITS); do $(PY) -m satin_loom.sizing --kit $$kit --runs build/$$kit/runs || exit 1; done

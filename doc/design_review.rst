@@ -7,24 +7,27 @@ from the first review of the plan, whose fixes the plan took on. DR14 to DR18
 come from the second review, whose fixes the project takes on here and in the
 open items. DR19 to DR23 come from a review of the plan and of the first work
 orders for the capacitor arrays, the switches and the sizing, which did not
-grade them. The calculations and runs behind DR14 to DR18 are in
+grade them. DR24 to DR28 come from a review of the work orders for the sizing
+and the bias generator, which graded them serious. The calculations and runs behind DR14 to DR18 are in
 ``doc/notes/second_review.rst``.
 
 So far the project holds the kit rule tables, the layout templates and their
 export, the guard rings, the ABBA input pair, the cascode mirror, the capacitor
 arrays, the switches, transmission gates, boosted switches and shielded bias
-lines, signed off for DRC, LVS and extraction on both kits, the centroid
-and ring checks with the planted faults ``ring_segment_cut`` and
-``cap_dummy_dropped``, and the first sizing step (gm/Id tables, the settling
-budget with its transient cross-check, and the budget of each candidate bias
-reference, ``doc/notes/sizing.rst``). Of the rows below DR7, DR22 and DR23 are
-built. The OTA, its CMFB and bias, the rest of the sizing, the benches, the
-model and the other planted faults are not built yet. A row changes
-state only when its covering test or run exists and passes on both kits. DR16 and DR17
-are also rows of the project's own sign-off configurations
-(``release_after_pd`` and ``phase_margin_phase1``), open until their benches
-exist, and the rules of DR14 to DR18 stand in the reasons of the open items
-they bear on.
+lines, signed off for DRC, LVS and extraction on both kits, the centroid and
+ring checks with the planted faults ``ring_segment_cut`` and
+``cap_dummy_dropped``, and two sizing steps (``doc/notes/sizing.rst``): gm/Id
+tables, the settling budget with its transient cross-check and the budget of
+each candidate bias reference, then every device of the OTA's stack with the
+VCMI replica and buffer, and the stack's headroom, gain, poles and supply from
+operating points and AC runs of the schematic core at every corner. Of the rows
+below DR7, DR22 and DR23 are built. The OTA macro, its CMFB and bias, the rest
+of the sizing, the benches, the model and the other planted faults are not
+built yet. A row changes state only when its covering test or run exists and
+passes on both kits. DR16 and DR17 are also rows of the project's own sign-off
+configurations (``release_after_pd`` and ``phase_margin_phase1``), open until
+their benches exist, and the rules of DR14 to DR18 stand in the reasons of the
+open items they bear on.
 
 .. list-table::
    :header-rows: 1
@@ -51,11 +54,13 @@ they bear on.
        rows at all five corners.
      - budgets built, not closed: ``make sizing`` computes both margins for
        every candidate on both kits from operating points at every corner,
-       and in its run on 2026-12-20 no candidate closes (closest the switched-capacitor resistor,
-       -16.1 % and -16.4 % on SKY130, -13.6 % and -14.8 % on IHP). Even a
-       reference that fits every corner misses the supply row by 8.9 % and
-       16.2 %, so the conflict stands open in ``plan:sizing``
-       (``doc/notes/sizing.rst``). The rows are not built.
+       and no candidate closes (closest the switched-capacitor resistor, -16.1 %
+       and -16.4 % on SKY130 on 2026-12-20, -10.1 % and -11.1 % on IHP with
+       the 120 um pair of sizing part two on 2026-12-21). Even a reference
+       that fits every corner misses the supply row by 8.9 % and 11.2 %. With
+       the stack's own branches (part two) the supply reads 346.6 uA and
+       341.2 uA at the highest-current corner, so the conflict stands open in
+       ``plan:sizing`` (``doc/notes/sizing.rst``). The rows are not built.
    * - DR2
      - A release bench that starts from all nodes at 0 V turns the bias loop on
        without its start-up device, and a self-referenced 0.1 % band passes a
@@ -106,7 +111,13 @@ they bear on.
      - IHP uses regulated NMOS cascodes with their current and headroom in the
        budget. Longer channels are not used as the remedy.
      - Gain and phase-margin rows at all corners on IHP. Cascode-L-cut fault.
-     - not built yet
+     - sized, rows not built: both IHP cascodes are regulated by folded
+       boosters of 5 uA each, and the schematic core reads 82.1 to 95.5 dB
+       with a phase margin of 85.8 degrees or more in both phase
+       configurations (``make sizing`` on 2026-12-21). The cascode-L-cut fault
+       cannot fail the gain row on IHP: with the NMOS cascodes at 0.13 um the
+       boosters keep 79.5 dB in the budget at ss_hot and 86.5 dB at tt, so
+       the fault stays open in ``plan:fault:cascode_l_cut``
    * - DR6
      - A CMFB that drives the tail restores the current after the tail is
        halved, so gm, slew and settling do not change and the planted fault
@@ -175,7 +186,12 @@ they bear on.
      - The patch cuts the cascode to the kit's minimum length, with a hand
        calculation in its test showing the gain under the row.
      - Cascode-L-cut fault on both kits.
-     - not built yet
+     - hand calculation built, fault not built: with the NMOS cascodes at the
+       kit's least length the budget falls to 55.6 dB at ss_hot and the AC run
+       of the schematic core reads 57.2 dB at tt on SKY130, under the 60 dB
+       row. On IHP the boosters keep 79.5 dB and 86.5 dB, so the fault as
+       planned cannot fail the row there (``make sizing`` on 2026-12-21,
+       ``plan:fault:cascode_l_cut``)
    * - DR13
      - Equation 5.3 of the thesis gives 1.36 to 1.62 pF of Cs for IHP, not
        1.2 pF, so the IHP load is near 5.2 pF.
@@ -189,11 +205,11 @@ they bear on.
        Cs at 85 C (65.6 dB
        for a sine of 0.09 V peak on IHP at ff_hot) and the worst settling
        against Cs at the closest candidate's tail. With the 2 pF load and the
-       extracted parasitics, a larger Cs costs little: on IHP 1.59 pF settles
-       in 47.3 ns against 45.4 ns with the drawn 0.61 pF, and 0.76 to 0.94 pF
-       is the fastest. Cs stays as drawn until the stack is sized, and the
-       choice is left to sizing part three with the noise. The settling row is
-       not built
+       extracted parasitics, a larger Cs costs little: on IHP with the 120 um
+       pair 1.59 pF settles in 44.5 ns against 44.0 ns with the drawn 0.61 pF,
+       and 0.76 to 1.22 pF is the fastest (``make sizing`` on 2026-12-21). Cs
+       stays as drawn, and the choice is left to sizing part three with the
+       noise. The settling row is not built
    * - DR14
      - With no rule for VCMI across corners, a fixed VCMI puts the tail in
        triode at ss_cold or the IHP input pair in triode at the hot corners,
@@ -205,7 +221,14 @@ they bear on.
        saturation margin of every stack device at every corner under this rule.
      - Sizing headroom test at all corners. Swing, gain and settling rows at
        all corners.
-     - not built yet
+     - headroom test built, rows not built: VCMI comes from a 1:32 replica of
+       the tail and the pair at a VCMI port of the OTA core, VCM is 0.56 (SKY130)
+       and 0.55 (IHP) of VDD, and ``make sizing`` (2026-12-21) fails unless
+       every stack device keeps 10 mV over its saturation voltage at
+       mid-swing at every corner (least 27.4 mV on SKY130, 18.6 mV on IHP) and
+       the gain at the swing ends plus 10 % stays within 5 dB of mid-swing
+       (least 3.56 dB and 4.43 dB down). The macro and its benches are not
+       built
    * - DR15
      - With 40 ns phases, a 0.1 % band centred on the phase-end value can never
        read more than 40 ns, so a 50 ns integrator reads about 38 ns and the
@@ -239,7 +262,9 @@ they bear on.
      - The stb bench probes both phase configurations and reports the lower
        margin.
      - Phase-margin row in both configurations. Ringing cross-check at tt.
-     - not built yet
+     - estimate built, rows not built: the AC runs of the schematic core give
+       87.2 to 88.6 degrees in phase 2 and 85.8 to 88.0 degrees in phase 1 on
+       both kits (``make sizing`` on 2026-12-21). The stb bench is not built
    * - DR18
      - Pin capacitance across an external RBIAS shorts the degeneration at high
        frequency, the positive loop gain of the constant-gm loop rises above 1,
@@ -253,8 +278,9 @@ they bear on.
        capacitance. Release and supply rows.
      - not built yet; sizing part one chose no reference, so the largest RBIAS
        pin capacitance was not computed. The switched-capacitor resistor, the
-       closest candidate, needs (``make sizing`` on 2026-12-20) 7.4 pF (SKY130) or 6.2 pF (IHP) switched and a
-       hold capacitor of 67 or 56 pF (DR28)
+       closest candidate, needs 7.4 pF switched and a hold capacitor of 67 pF
+       on SKY130 (``make sizing`` on 2026-12-20) and 6.6 pF and 59 pF on IHP
+       with the 120 um pair (2026-12-21, DR28)
    * - DR19
      - The settling budget left out the output nodes' own capacitance. In phase
        2 the CMFB puts Cr across Cc, so each output carries Cc + Cr, about
@@ -326,3 +352,79 @@ they bear on.
        state at G. ``tests/test_boosted_bench.py`` shows, on schematic runs,
        that a boost capacitor of half or twice the area reads outside the band
        (``doc/notes/switches.rst``).
+   * - DR24
+     - The summing-node boosted switch draws about 315 fC a cycle from its A
+       side, and the summing node's common mode has no DC path, so it settles
+       about q/Cs under VCMI (0.58 V against 0.85 V on SKY130 at tt, 0.36 V
+       against 0.55 V on IHP), off the tail's drain-source voltage. An
+       on-resistance check cannot see it.
+     - serious
+     - The switch check reads each switch's charge per cycle and the shift q/C
+       of every node without a DC path, against the least saturation margin.
+       The summing-node switches take their bootstrap charge from a VCMI port
+       (a cell variant with its own reference port), the VCMI replica is
+       buffered to supply it (about 5 to 10 uA a side), and VCMI joins the port
+       table.
+     - Switch check's charge test. Headroom check. Settling and swing rows.
+     - VCMI port and buffer built, the rest not built: the OTA core brings
+       VCMI out from its replica through a buffer that sources 10 uA with
+       VCMI moving by at most 2.2 mV (SKY130) and 6.8 mV (IHP) at every corner
+       (``make sizing`` on 2026-12-21), and the headroom check of DR14 gives
+       the least saturation margin (27.4 mV and 18.6 mV at mid-swing). The
+       switch check, its charge per cycle and the switch variant with a VCMI
+       port belong to the switch issue
+   * - DR25
+     - boosted_cmfb_sg13g2 pumps 130 to 150 fC a cycle into the CMFB's control
+       node and Cr plates, which have no DC path, and moved the IHP output
+       common mode to 0.91 V against 0.60 V at tt and to 0.85 V against
+       0.65 V at ss_cold, where the PMOS load and cascode leave saturation.
+     - serious
+     - Every CMFB switch is chosen by its charge per cycle as well as its
+       resistance. tgate_wide_sg13g2 in all four positions held 0.650 V at
+       ss_cold in the review's run. DR4's state is corrected.
+     - Switch check. Swing and release rows.
+     - not built yet (switch issue)
+   * - DR26
+     - With thresholds at plus and minus Vref/2 the least-squares slope of the
+       quantizer's characteristic over plus and minus 1.5 Vref is 8/9, so a
+       proof of 1 within 1e-9 fails the right quantizer, and the wrong one with
+       thresholds at Vref/4 reads 0.97.
+     - serious
+     - k = E[v^2] / E[v y2] for y2 uniform over plus and minus 1.5 Vref, which
+       is exactly 1 for Vref/2 and 8/7 for Vref/4, and is the k of the NTF
+       identity.
+     - The model's proof tests. ideal_gain row.
+     - not built yet (sizing part three)
+   * - DR27
+     - The reference was chosen on a supply that counts the bias core, the
+       tail mirror and the input pair alone, while the replicas, the
+       cascode-gate branches, the IHP boosters and the switches' charge times
+       fs come later (about 20 uA and 15 uA at ff_hot for the integrator's
+       boosted switches alone).
+     - serious
+     - Every sizing step and the bias generator print the current they add at
+       the highest-current corner, DC branches from operating points and
+       switch charge as charge per cycle times fs, and the reference is judged
+       again on the sum.
+     - Sizing supply table. Supply row.
+     - part two built, rows not built: the supply table takes the tail, the
+       VCMI replica and buffer and the IHP boosters from operating points of
+       the schematic core, the bias branches as stated estimates, and part
+       one's bias core and estimates: 346.6 uA at ss_hot on SKY130 and
+       341.2 uA at ff_hot on IHP against 300 uA (``make sizing`` on
+       2026-12-21), so the reference stays unchosen in ``plan:sizing``. The
+       switches' charge is still the plan's estimate until the switch issue
+       measures it
+   * - DR28
+     - A switched-capacitor resistor needs a hold capacitor of at least nine
+       times the switched one, so R times the hold capacitance is at least
+       9/fs, 750 ns, far more than the 10 ns that made the uncompensated loop
+       oscillate, and compensating at the mirror gate slows the start-up,
+       which had no limit.
+     - serious
+     - The stability run and the compensation apply to whichever reference
+       sizing part one chose, with the pin or the hold capacitance, and the
+       start-up brings the tail and supply current within 1 % well under the
+       release row's 1 us at every corner, with and without it.
+     - Bias generator's start-up and stability benches. Release row.
+     - not built yet (bias generator)

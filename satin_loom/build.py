@@ -14,6 +14,7 @@ from .netlist.boosted import render_boosted, render_boosted_bench
 from .netlist.settle_check import render_settle_check
 from .netlist.switch_bench import render_switch_bench
 from .primitives import abba_pair, bias_line, boosted_switch, capacitor_array, cascode_mirror, switch
+from .sizing import stack
 
 
 def build(kit_name, out):
@@ -33,6 +34,9 @@ def build(kit_name, out):
         generate(params).write(gds / f"{params.cell_name()}.gds")
         (spice / f"{params.cell_name()}.spice").write_text(render(params))
         print(f"{kit.name} {params.cell_name()}: {time.perf_counter() - start:.2f} s")
+
+    # OTA core from the stack sizing, a schematic only until the macro is laid out
+    (spice / f"ota_core_{kit.name}.spice").write_text(stack.render_core(kit))
 
     benches = Path(out) / kit.name / "benches"
     benches.mkdir(parents=True, exist_ok=True)

@@ -88,7 +88,8 @@ def test_pair_output_conductance_costs_gm(calls, monkeypatch):
 def test_ota_on_ihp_uses_its_own_cells(calls):
     integrator.ota(get_kit("sg13g2"), "ss_hot", 200e-6)
     assert [call[1:4] for call in calls] == [("sg13_lv_nmos", "ss_hot", 0.25), ("sg13_lv_nmos", "ss_hot", 0.5)]
-    assert calls[0][4] == pytest.approx(100 / 60)
+    pair = data.input_pair(get_kit("sg13g2"))
+    assert calls[0][4] == pytest.approx(100 / (pair.width * pair.fingers))
 
 
 # INTEGRATOR OF A CORNER

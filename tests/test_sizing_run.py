@@ -84,9 +84,9 @@ def runs(tmp_path):
     return folder
 
 
-def sizing(runs, tmp_path):
+def sizing(runs, tmp_path, parts="one"):
     return main(["--kit", "sky130", "--runs", str(runs), "--json", str(tmp_path / "sizing.json"),
-                 "--note", str(tmp_path / "note.rst")])
+                 "--note", str(tmp_path / "note.rst"), "--parts", parts])
 
 
 def test_sizing_writes_both_margins_of_every_candidate(runs, tmp_path, capsys):
@@ -115,6 +115,12 @@ def test_a_missing_corner_fails(runs, tmp_path, capsys):
     shutil.rmtree(runs / "biasop_ff_cold")
     assert sizing(runs, tmp_path) == 2
     assert "biasop_ff_cold" in capsys.readouterr().err
+    assert not (tmp_path / "note.rst").exists()
+
+
+def test_both_parts_without_stack_runs_fail(runs, tmp_path, capsys):
+    assert sizing(runs, tmp_path, parts="both") == 2
+    assert "stack_tt" in capsys.readouterr().err
     assert not (tmp_path / "note.rst").exists()
 
 

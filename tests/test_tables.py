@@ -12,7 +12,7 @@ from satin_loom.sizing import SizingError
 from satin_loom.sizing import tables
 from satin_loom.sizing.spec import corners
 from satin_loom.sizing.spice import figures, run
-from satin_loom.sizing.tables import COLUMNS, NUMBERS, Sweep, Table, load, read_rows
+from satin_loom.sizing.tables import COLUMNS, NUMBERS, Sweep, Table, VdsTable, load, load_vds, read_rows
 
 from cases.tables_cases import HAND_POINT, HAND_ROWS, hand_table
 
@@ -379,18 +379,22 @@ def run_tables(tmp_path, kit, corners):
     runs = tmp_path / "runs"
     for entry in tables.sweeps(kit):
         table = load(kit, entry.model)
+        by_vds = load_vds(kit, entry.model)
         for corner in corners:
             folder = runs / f"gmid_{corner}" / "spec" / "gmid" / corner
             folder.mkdir(parents=True, exist_ok=True)
             rows = [row for length in entry.lengths for row in table.rows(corner, length)]
             tables.write_csv(folder / f"{entry.model}.csv", rows, 8)
+            rows = [row for length, vds in tables.vds_groups(kit, entry) for row in by_vds.rows(corner, length, vds)]
+            tables.write_csv(folder / f"{entry.model}_vds.csv", rows, 8)
     return runs
 
 
 def test_merge_writes_every_device_with_its_generator(tmp_path):
     kit = get_kit("sg13g2")
     written = tables.merge(kit, run_tables(tmp_path, kit, CORNERS), folder=tmp_path / "out")
-    assert [path.name for path in written] == ["sg13_lv_nmos.csv", "sg13_lv_pmos.csv"]
+    assert [path.name for path in written] == ["sg13_lv_nmos.csv", "sg13_lv_nmos_vds.csv", "sg13_lv_pmos.csv",
+                                               "sg13_lv_pmos_vds.csv"]
     for path in written:
         assert path.read_text() == (tables.FOLDER / "sg13g2" / path.name).read_text()
 
@@ -411,3 +415,286 @@ def test_sweep_output_missing_a_step_fails():
         tables.points(text, 1, 1, "deck")
     with pytest.raises(SizingError, match="1 gate steps printed; 2 expected"):
         tables.points(text + "css_1 = 1e-15\n", 2, 1, "deck")
+
+
+# DRAIN-VOLTAGE TABLES
+# Hand rows at three |Vds| of one corner. At L = 0.5 each |Vds| has densities 1, 4, 16 uA/um,
+# so 2 uA/um lies halfway in log between the first two rows of each.
+HAND_VDS = {
+    0.1: [(0.40, 1.0, 20.0, 10.0), (0.42, 4.0, 16.0, 8.0), (0.44, 16.0, 10.0, 4.0)],
+    0.2: [(0.39, 1.0, 21.0, 30.0), (0.41, 4.0, 17.0, 26.0), (0.43, 16.0, 11.0, 20.0)],
+    0.3: [(0.38, 1.0, 21.5, 40.0), (0.40, 4.0, 17.5, 36.0), (0.42, 16.0, 11.5, 30.0)],
+}
+
+
+def hand_vds_table(order=(0.1, 0.2, 0.3), values=None):
+    """A _vds file whose |Vds| groups come in order; values maps a written |Vds| to the group's rows."""
+    values = values or HAND_VDS
+    lines = ["# hand table", ",".join(COLUMNS)]
+    for vds in order:
+        for vgs, density, gm_id, gm_ro in values[vds]:
+            lines.append(f"tt,0.5,{vds},{vgs},{density},{gm_id},{gm_ro},1.0,2.0,0.4,0.6,0.05")
+        lines += [f"tt,1.0,{vds},0.40,0.5,22.0,60.0,0.4,4.0,0.4,1.0,0.05",
+                  f"tt,1.0,{vds},0.42,2.0,18.0,55.0,1.2,4.4,0.4,1.2,0.08"]
+    return "\n".join(lines) + "\n"
+
+
+def hand_vds(tmp_path, text=None):
+    (tmp_path / "sky130_fd_pr__nfet_01v8_vds.csv").write_text(text or hand_vds_table())
+    return load_vds(get_kit("sky130"), "sky130_fd_pr__nfet_01v8", folder=tmp_path)
+
+
+# At 2 uA/um: 0.1 V gives gm ro 9, gm/Id 18, Vgs 0.41 and 0.2 V gives 28, 19, 0.40.
+# 0.125 V is a quarter of the way from 0.1 to 0.2 V.
+def test_vds_point_between_two_groups_matches_the_hand_value(tmp_path):
+    point = hand_vds(tmp_path).point("tt", 0.5, 2.0, 0.125)
+    assert set(point) == set(COLUMNS)
+    assert point["corner"] == "tt" and point["length_um"] == 0.5
+    assert point["id_per_um_ua"] == 2.0 and point["vds_v"] == 0.125
+    assert point["gm_ro"] == pytest.approx(13.75, rel=1e-9)
+    assert point["gm_id_per_v"] == pytest.approx(18.25, rel=1e-9)
+    assert point["vgs_v"] == pytest.approx(0.4075, rel=1e-9)
+    assert point["cgg_per_um_ff"] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_vds_point_on_a_group_reads_that_group_alone(tmp_path):
+    table = hand_vds(tmp_path)
+    assert table.point("tt", 0.5, 2.0, 0.1)["gm_ro"] == pytest.approx(9.0, rel=1e-9)
+    assert table.point("tt", 0.5, 2.0, 0.3)["gm_ro"] == pytest.approx(38.0, rel=1e-9)
+    assert table.point("tt", 0.5, 16.0, 0.2)["gm_ro"] == pytest.approx(20.0, rel=1e-9)
+
+
+# The two nearest groups are found from the |Vds| column alone: groups written in either
+# order read alike, and gm ro falling with |Vds| interpolates as well as rising.
+@pytest.mark.parametrize("order", [(0.1, 0.2, 0.3), (0.3, 0.2, 0.1), (0.2, 0.3, 0.1)])
+def test_vds_groups_in_any_file_order_read_alike(tmp_path, order):
+    table = hand_vds(tmp_path, hand_vds_table(order))
+    assert table.voltages() == [0.1, 0.2, 0.3]
+    assert table.point("tt", 0.5, 2.0, 0.125)["gm_ro"] == pytest.approx(13.75, rel=1e-9)
+    assert table.point("tt", 0.5, 2.0, 0.19)["gm_ro"] == pytest.approx(9.0 + 0.9 * 19.0, rel=1e-9)
+    assert table.point("tt", 0.5, 2.0, 0.29)["gm_ro"] == pytest.approx(28.0 + 0.9 * 10.0, rel=1e-9)
+
+
+def test_vds_point_with_gm_ro_falling_with_vds(tmp_path):
+    swapped = {0.1: HAND_VDS[0.2], 0.2: HAND_VDS[0.1], 0.3: HAND_VDS[0.3]}
+    table = hand_vds(tmp_path, hand_vds_table(values=swapped))
+    assert table.point("tt", 0.5, 2.0, 0.125)["gm_ro"] == pytest.approx(28.0 - 0.25 * 19.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("vds", [0.0999, 0.3001])
+def test_vds_just_outside_the_axis_fails(tmp_path, vds):
+    table = hand_vds(tmp_path)
+    with pytest.raises(SizingError, match=rf"{tmp_path}/sky130_fd_pr__nfet_01v8_vds.csv: \|Vds\| {vds:g} V is "
+                                          r"outside 0.1 to 0.3 V"):
+        table.point("tt", 0.5, 2.0, vds)
+
+
+@pytest.mark.parametrize("vds", [0.1, 0.15])
+@pytest.mark.parametrize("density", [0.9999, 16.001])
+def test_vds_density_just_outside_fails(tmp_path, density, vds):
+    with pytest.raises(SizingError, match=rf"_vds.csv: {density:g} uA/um is outside 1 to 16 at tt, L 0.5 um, "
+                                          r"\|Vds\| 0.1 V"):
+        hand_vds(tmp_path).point("tt", 0.5, density, vds)
+
+
+def test_vds_unknown_length_or_corner_fails(tmp_path):
+    table = hand_vds(tmp_path)
+    with pytest.raises(SizingError, match=r"no length 0.35 um at tt; lengths: 0.5, 1, \|Vds\| 0.1 V"):
+        table.point("tt", 0.35, 2.0, 0.15)
+    with pytest.raises(SizingError, match="no corner 'ss_hot'"):
+        table.point("ss_hot", 0.5, 2.0, 0.15)
+    with pytest.raises(SizingError, match=r"no \|Vds\| 0.15 V; \|Vds\|: 0.1, 0.2, 0.3"):
+        table.rows("tt", 0.5, 0.15)
+
+
+def test_vds_group_without_a_length_fails(tmp_path):
+    text = "\n".join(line for line in hand_vds_table().splitlines() if not line.startswith("tt,1.0,0.2,")) + "\n"
+    with pytest.raises(SizingError, match=r"corners and lengths at \|Vds\| 0.2 V differ from those at 0.1 V"):
+        hand_vds(tmp_path, text)
+
+
+def test_vds_table_of_one_vds_fails(tmp_path):
+    with pytest.raises(SizingError, match=r"rows at 1 \|Vds\|; two or more expected"):
+        hand_vds(tmp_path, hand_vds_table(order=(0.2,)))
+
+
+def test_vds_density_that_falls_with_vgs_names_the_vds(tmp_path):
+    text = hand_vds_table().replace("tt,0.5,0.2,0.41,4.0,", "tt,0.5,0.2,0.41,0.9,")
+    with pytest.raises(SizingError, match=r"tt L 0.5 um: .* does not rise .*, \|Vds\| 0.2 V"):
+        hand_vds(tmp_path, text)
+
+
+def test_missing_vds_file_fails(tmp_path):
+    (tmp_path / "sky130_fd_pr__nfet_01v8.csv").write_text(hand_table())
+    with pytest.raises(SizingError, match=f"{tmp_path}/sky130_fd_pr__nfet_01v8_vds.csv: no such file"):
+        load_vds(get_kit("sky130"), "sky130_fd_pr__nfet_01v8", folder=tmp_path)
+
+
+def test_garbled_vds_line_names_file_and_line(tmp_path):
+    path = tmp_path / "sky130_fd_pr__nfet_01v8_vds.csv"
+    lines = hand_vds_table().splitlines()
+    lines[6] = lines[6].replace(",0.1,", ",0.1V,", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SizingError, match=f"{path}:7: vds_v = '0.1V' is not a number"):
+        load_vds(get_kit("sky130"), "sky130_fd_pr__nfet_01v8", folder=tmp_path)
+
+
+def test_vds_device_without_a_table_fails():
+    with pytest.raises(SizingError, match="allowed: sg13_lv_nmos, sg13_lv_pmos"):
+        load_vds(get_kit("sg13g2"), "sky130_fd_pr__nfet_01v8_vds")
+
+
+def test_load_vds_hands_out_one_read_only_table():
+    kit = get_kit("sg13g2")
+    table = load_vds(kit, "sg13_lv_pmos")
+    assert load_vds(kit, "sg13_lv_pmos") is table
+    rows = table.rows("tt", 1.0, 0.2)
+    rows[0]["gm_ro"] = 0.0
+    assert table.rows("tt", 1.0, 0.2)[0]["gm_ro"] > 0
+    with pytest.raises(AttributeError, match="read-only"):
+        table.path = Path("other.csv")
+    with pytest.raises(TypeError):
+        table.tables[0.2] = None
+
+
+# THINNING
+# Three rows at 1, 2 and 4 uA/um put the middle one halfway in log. The middle row sits at
+# 100 (gm ro 5 for the floor, Vgs 0.45 V) and the line of its neighbours passes OFFSET away.
+
+def thinning_rows(column, middle, offset):
+    rows = []
+    for density, share in ((1.0, -1.0), (2.0, 0.0), (4.0, 1.0)):
+        row = {"corner": "tt", "length_um": 0.5, "vds_v": 0.2, "id_per_um_ua": density}
+        for name in tables.THINNED:
+            row[name] = 100.0 + 10.0 * share
+        row["vgs_v"] = 0.45 + 0.02 * share
+        row[column] = middle + 10.0 * share * (0.001 if column == "vgs_v" else 1.0)
+        if share:
+            row[column] += offset
+        rows.append(row)
+    return rows
+
+
+LIMITS = [("gm_ro", 100.0, 3.0), ("gm_ro", 5.0, 0.3), ("cdd_per_um_ff", 100.0, 3.0), ("vdsat_v", 100.0, 3.0),
+          ("vgs_v", 0.45, 0.01)]
+
+
+@pytest.mark.parametrize("column, middle, limit", LIMITS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_row_just_inside_the_thinning_limit_is_dropped(column, middle, limit, sign):
+    rows = thinning_rows(column, middle, sign * limit * 0.99)
+    assert [row["id_per_um_ua"] for row in tables.thinned(rows)] == [1.0, 4.0]
+
+
+@pytest.mark.parametrize("column, middle, limit", LIMITS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_row_just_outside_the_thinning_limit_is_kept(column, middle, limit, sign):
+    rows = thinning_rows(column, middle, sign * limit * 1.01)
+    assert [row["id_per_um_ua"] for row in tables.thinned(rows)] == [1.0, 2.0, 4.0]
+
+
+def test_thinning_keeps_the_first_and_last_rows():
+    rows = thinning_rows("gm_ro", 100.0, 0.0)
+    extra = dict(rows[-1], id_per_um_ua=8.0, vgs_v=0.49, **{name: 120.0 for name in tables.THINNED[1:]})
+    assert [row["id_per_um_ua"] for row in tables.thinned(rows + [extra])] == [1.0, 8.0]
+    assert tables.thinned(rows[:2]) == rows[:2]
+
+
+# DECKS OVER VDS
+
+def test_vds_deck_holds_each_drain_its_own_vds_from_the_source():
+    kit = get_kit("sky130")
+    entry = tables.sweep_for(kit, "sky130_fd_pr__pfet_01v8")
+    text = tables.deck(kit, entry, "corner.spice", 1.8, [(0.5, 0.1), (1.0, 0.6)])
+    assert "Vdd1 dd1 0 dc 1.7 ac 1" in text and "Vdg2 dg2 0 dc 1.2 ac 0" in text
+    assert "Vsg1 sg1 0 dc 1.8 ac 0" in text and "* L = 1 um, |Vds| = 0.6 V" in text
+
+
+@pytest.mark.parametrize("kit, lengths", [("sky130", {"sky130_fd_pr__nfet_01v8_lvt": [0.35, 0.5, 1.0],
+                                                      "sky130_fd_pr__pfet_01v8_lvt": [0.35, 0.5, 1.0]}),
+                                          ("sg13g2", {"sg13_lv_nmos": [0.25, 0.5, 1.0, 2.0]})])
+def test_vds_groups_take_the_long_lengths(kit, lengths):
+    for model, expected in lengths.items():
+        found = tables.vds_groups(get_kit(kit), tables.sweep_for(get_kit(kit), model))
+        assert sorted({length for length, _ in found}) == expected
+        assert len(found) == len(expected) * len(tables.VDS_AXIS[kit])
+
+
+def test_vds_sweep_without_a_long_length_fails():
+    entry = Sweep("sky130_fd_pr__nfet_01v8", "nmos", 2.0, (0.15, 0.3))
+    with pytest.raises(SizingError, match="no length of at least 0.35 um"):
+        tables.vds_groups(get_kit("sky130"), entry)
+
+
+# COMMITTED DRAIN-VOLTAGE FILES
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_committed_vds_tables_cover_every_corner_length_and_vds(kit):
+    for entry in tables.sweeps(get_kit(kit)):
+        table = load_vds(get_kit(kit), entry.model)
+        assert table.path.read_text().startswith("# generated by make tables")
+        assert table.path.stat().st_size < 100_000
+        assert table.voltages() == list(tables.VDS_AXIS[kit])
+        assert sorted(table.corners()) == sorted(CORNERS)
+        lengths = sorted({length for length, _ in tables.vds_groups(get_kit(kit), entry)})
+        for corner in CORNERS:
+            assert table.lengths(corner) == lengths
+
+
+# Leaving triode, gm ro rises with |Vds| at a fixed density. A drain held on the wrong side of
+# the source, or |Vds| groups swapped, breaks this at some corner.
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_committed_gm_ro_rises_with_vds(kit):
+    for entry in tables.sweeps(get_kit(kit)):
+        table = load_vds(get_kit(kit), entry.model)
+        for corner in CORNERS:
+            for length in table.lengths(corner):
+                readings = [table.point(corner, length, 1.0, vds)["gm_ro"] for vds in table.voltages()]
+                assert readings == sorted(readings), f"{entry.model} {corner} L {length:g} um"
+
+
+# The Vds table's group at the main table's |Vds| reads the main table within the thinning.
+@pytest.mark.parametrize("kit, device, length", CHECKED)
+def test_vds_table_agrees_with_the_main_table_at_its_vds(kit, device, length):
+    main = load(get_kit(kit), device)
+    by_vds = load_vds(get_kit(kit), device)
+    for corner in CORNERS:
+        for density in (0.5, 2.0, 8.0):
+            fixed = main.point(corner, length, density)
+            point = by_vds.point(corner, length, density, tables.VDS[kit])
+            assert point["gm_ro"] == pytest.approx(fixed["gm_ro"], rel=0.031, abs=0.31)
+            assert point["vgs_v"] == pytest.approx(fixed["vgs_v"], abs=0.011)
+            assert point["gm_id_per_v"] == pytest.approx(fixed["gm_id_per_v"], rel=0.031)
+
+
+def test_merge_with_a_missing_vds_corner_fails(tmp_path):
+    kit = get_kit("sg13g2")
+    runs = run_tables(tmp_path, kit, CORNERS)
+    (runs / "gmid_ss_hot" / "spec" / "gmid" / "ss_hot" / "sg13_lv_pmos_vds.csv").unlink()
+    with pytest.raises(SizingError, match="gmid_ss_hot/spec/gmid/ss_hot/sg13_lv_pmos_vds.csv: no such file"):
+        tables.merge(kit, runs, folder=tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_merge_with_a_vds_missing_fails(tmp_path):
+    kit = get_kit("sg13g2")
+    runs = run_tables(tmp_path, kit, CORNERS)
+    path = runs / "gmid_tt" / "spec" / "gmid" / "tt" / "sg13_lv_nmos_vds.csv"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if ",0.35," not in line) + "\n")
+    with pytest.raises(SizingError, match=r"sg13_lv_nmos_vds.csv: \|Vds\| \[0.08, .*0.25, 0.5\]; .* expected"):
+        tables.merge(kit, runs, folder=tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+# One device of each kit, regenerated at tt through signoff sim, row by row
+@pytest.mark.parametrize("kit, device", [("sky130", "sky130_fd_pr__pfet_01v8"), ("sg13g2", "sg13_lv_nmos")])
+def test_regenerated_vds_rows_match_the_committed_table(kit, device, regenerated):
+    fresh = read_rows(regenerated(kit) / f"{device}_vds.csv")
+    committed = load_vds(get_kit(kit), device)
+    expected = [row for length, vds in tables.vds_groups(get_kit(kit), tables.sweep_for(get_kit(kit), device))
+                for row in committed.rows("tt", length, vds)]
+    key = ("length_um", "vds_v", "vgs_v")
+    assert [tuple(row[name] for name in key) for row in fresh] == [tuple(row[name] for name in key) for row in expected]
+    for new, old in zip(fresh, expected):
+        for name in NUMBERS:
+            assert new[name] == pytest.approx(old[name], rel=5e-3), f"{name} at {[new[name] for name in key]}"

@@ -174,83 +174,127 @@ Each load carries half the tail. The input-pair note puts the tail at 230 uA
 at tt and up to 280 uA at the hot corners, so a load must carry 140 uA. We
 hold its saturation voltage near 0.2 V at that current, so that the two PMOS
 devices of the stack take about 0.4 V of the headroom, and take L = 0.5 um.
-``load_sizing_sky130.sp`` and ``load_sizing_sg13.sp`` bias one device at
-140 uA with 0.35 V (SKY130) and 0.3 V (IHP) across it. The figures below are
-from those decks, run on 2026-12-20 at the typical process.
+``load_sizing_sky130.sp`` and ``load_sizing_sg13.sp`` bias the load as the
+cells draw it, in fingers of 3 um (SKY130) or 4 um (IHP), each with the
+junctions of a finger inside a shared-diffusion row as in the gm/Id tables.
+The device carries 140 uA with 0.35 V (SKY130) and 0.3 V (IHP) across it.
+Because 32 um is not a whole number of 3 um fingers, the SKY130 deck takes 11,
+16 and 21 fingers (33, 48 and 63 um). The figures below are from those decks,
+run by hand with ``ngspice -b`` beside a ``.spiceinit`` from
+``satin_loom.sizing.spice.spiceinit`` on 2026-12-21 at the typical process
+(tt on SKY130, mos_tt on IHP).
 
 .. list-table::
    :header-rows: 1
 
    * - device
-     - width
+     - fingers x W (total)
      - temperature
      - VSG
      - vdsat
      - gm/Id
      - gm times ro
    * - pfet_01v8
-     - 32 um
+     - 11 x 3 um (33 um)
      - 27 C
-     - 1.232 V
-     - 0.239 V
-     - 7.3
-     - 30
+     - 1.208 V
+     - 0.242 V
+     - 7.2
+     - 31
    * - pfet_01v8
-     - 48 um
+     - 11 x 3 um (33 um)
+     - 85 C
+     - 1.126 V
+     - 0.264 V
+     - 6.6
+     - 25
+   * - pfet_01v8
+     - 16 x 3 um (48 um)
      - 27 C
-     - 1.182 V
-     - 0.199 V
-     - 8.8
+     - 1.160 V
+     - 0.204 V
+     - 8.6
      - 44
    * - pfet_01v8
-     - 48 um
+     - 16 x 3 um (48 um)
      - 85 C
-     - 1.095 V
-     - 0.217 V
-     - 8.0
+     - 1.073 V
+     - 0.223 V
+     - 7.8
      - 37
    * - pfet_01v8
-     - 64 um
+     - 21 x 3 um (63 um)
      - 27 C
-     - 1.151 V
-     - 0.175 V
-     - 9.9
-     - 53
-   * - sg13_lv_pmos
-     - 48 um
-     - 27 C
-     - 0.783 V
-     - 0.211 V
-     - 7.8
-     - 24
-   * - sg13_lv_pmos
-     - 64 um
-     - 27 C
-     - 0.785 V
-     - 0.193 V
-     - 8.7
-     - 29
-   * - sg13_lv_pmos
-     - 64 um
+     - 1.130 V
+     - 0.181 V
+     - 9.7
+     - 52
+   * - pfet_01v8
+     - 21 x 3 um (63 um)
      - 85 C
-     - 0.766 V
-     - 0.215 V
-     - 7.9
-     - 26
+     - 1.040 V
+     - 0.198 V
+     - 8.8
+     - 46
    * - sg13_lv_pmos
-     - 96 um
+     - 12 x 4 um (48 um)
      - 27 C
-     - 0.777 V
-     - 0.172 V
-     - 10.1
-     - 36
+     - 0.549 V
+     - 0.196 V
+     - 9.3
+     - 31
+   * - sg13_lv_pmos
+     - 12 x 4 um (48 um)
+     - 85 C
+     - 0.528 V
+     - 0.219 V
+     - 8.4
+     - 28
+   * - sg13_lv_pmos
+     - 16 x 4 um (64 um)
+     - 27 C
+     - 0.520 V
+     - 0.179 V
+     - 10.6
+     - 37
+   * - sg13_lv_pmos
+     - 16 x 4 um (64 um)
+     - 85 C
+     - 0.496 V
+     - 0.202 V
+     - 9.5
+     - 35
+   * - sg13_lv_pmos
+     - 24 x 4 um (96 um)
+     - 27 C
+     - 0.485 V
+     - 0.161 V
+     - 12.4
+     - 45
+   * - sg13_lv_pmos
+     - 24 x 4 um (96 um)
+     - 85 C
+     - 0.457 V
+     - 0.182 V
+     - 11.2
+     - 44
 
 We take 48 um on SKY130 (16 fingers of 3 um) and 64 um on IHP (16 fingers of
 4 um), both in two tiers. The cascodes have the same size for now. Note that
-gm times ro at these drain voltages is 37 to 44 on SKY130 and 26 to 29 on IHP,
-well under the 100 that the plan took for the SKY130 devices at 0.5 um. The
-sizing code, which is not written yet, must carry these figures into the gain
-budget.
+gm times ro at these drain voltages is 37 to 44 on SKY130 and 35 to 37 on IHP,
+well under the 100 that the plan took for the SKY130 devices at 0.5 um.
+Sizing part two carries the tables' gm ro at each device's own drain voltage
+into the gain budget and sizes the loads and cascodes again
+(``doc/notes/sizing.rst``): 128 fingers of 3 / 1 um loads under 76 fingers of
+3 / 0.5 um cascodes on SKY130, and 28 fingers of 4 / 0.25 um under 16 fingers
+of 4 / 0.25 um with boosted cascodes on IHP. The load cells here keep their
+first sizes until the macro is laid out.
+
+The earlier figures in this section (2026-12-20) came from decks that
+modelled each load as one finger of the whole width. That put the VSG of the
+IHP load at 0.785 V and its gm times ro at 26 to 29, against 0.520 V and 35 to
+37 for the drawn fingers. On SKY130 the one-finger figures at 48 um were within
+0.03 V and 3 % of these.
 
 Characterisation after extraction
 ---------------------------------

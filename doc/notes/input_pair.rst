@@ -81,11 +81,13 @@ L = 0.25 um on IHP (sg13_lv_nmos), as in the plan's settling studies.
 
 * SKY130: 16 fingers of 5 um (80 um) give 2.29 mS at tt, a gm/Id of 19.9.
 * IHP: the plan's study used 40 um, which gives only 2.04 mS at tt (gm/Id 17.7).
-  We take 16 fingers of 3.75 um (60 um), which gives 2.31 mS (gm/Id 20.1).
+  We first took 16 fingers of 3.75 um (60 um), which gives 2.31 mS (gm/Id 20.1).
+  The pair is now drawn with 32 fingers of 3.75 um (120 um), which lowers the
+  supply (see below).
 
-The IHP width was chosen from ``input_pair_width_sg13.sp`` (one device of 16
-fingers at 115 uA, the source held by an ideal current source, VCMI 0.55 V and
-the drain at 0.75 V). With Cs = Ci = 0.6 pF and the gate capacitance as the
+The 60 um IHP width was chosen from ``input_pair_width_sg13.sp`` (one device of
+16 fingers at 115 uA, the source held by an ideal current source, VCMI 0.55 V
+and the drain at 0.75 V). With Cs = Ci = 0.6 pF and the gate capacitance as the
 only input capacitance, the feedback factor and its product with gm at 85 C
 come out as follows.
 
@@ -118,10 +120,24 @@ come out as follows.
      - 0.976 mS
 
 The product still grows past 60 um, because the gate capacitance is small
-against Cs + Ci. So the sizing code, which is not written yet, must search the
-width together with the drain and wiring capacitance that the table leaves out.
+against Cs + Ci. So the width had to be searched together with the drain and
+wiring capacitance that the table leaves out, which ``make sizing`` now does.
 On SKY130, ``input_pair_cgg_sky130.sp`` gives 164 fF at 80 um, a feedback
 factor of 0.440.
+
+``make sizing`` bounds the supply with a reference that gives every corner
+exactly the tail it needs (``doc/notes/sizing_sg13g2.rst``). In the first
+sizing step (``make sizing`` on 2026-12-20) that bound read 348.6 uA at ff_hot
+with the 60 um pair, against a limit of 300 uA, and 332.9, 328.0 and 329.5 uA
+with the pair 1.5, 2 and 3 times as wide. In the second sizing step we
+therefore doubled the pair to 32 fingers a side, still in two rows. With the
+extracted 120 um pair ``make sizing`` on 2026-12-21 puts the bound at 333.5 uA,
+the least of the widths it now tries (338.6, 334.7, 341.5 and 362.6 uA at 0.75,
+1.5, 2 and 3 times 120 um). The closest candidate reference, the
+switched-capacitor resistor, moved from a settling margin of -13.6 % and a
+supply margin of -14.8 % to -10.1 % and -11.1 %, so it still does not close.
+The settling budget's cross-check against its transient reads -2.3 % at tt and
+-2.2 % at ss_hot with the wider pair, inside its 5 % bound.
 
 Characterisation after extraction
 ---------------------------------
@@ -132,7 +148,9 @@ at VCMI (0.8 V on SKY130, 0.55 V on IHP) with a differential step of 2 mV, the
 drains are held 0.3 V (SKY130) or 0.2 V (IHP) above VCMI, and an ideal 230 uA
 tail feeds the common source. The body is at ground, so the body effect is
 included. No sign-off row uses the bench, so ``signoff run`` does not run it.
-The figures below are from ``make characterise`` on 2026-12-20.
+The SKY130 figures below are from ``make characterise`` on 2026-12-20. The IHP
+figures are of the 120 um pair, from ``signoff sim signoff/ota_sg13g2.toml pair
+--corner C`` at each corner on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -145,47 +163,54 @@ The figures below are from ``make characterise`` on 2026-12-20.
    * - tt
      - 2.29 mS
      - 19.9
-     - 2.31 mS
-     - 20.1
+     - 2.74 mS
+     - 23.8
    * - ss_hot
      - 2.02 mS
      - 17.5
-     - 2.04 mS
-     - 17.7
+     - 2.42 mS
+     - 21.0
    * - ss_cold
      - 2.61 mS
      - 22.7
-     - 2.77 mS
-     - 24.1
+     - 3.37 mS
+     - 29.3
    * - ff_hot
      - 2.05 mS
      - 17.8
-     - 2.02 mS
-     - 17.6
+     - 2.36 mS
+     - 20.5
    * - ff_cold
      - 2.65 mS
      - 23.0
-     - 2.72 mS
-     - 23.7
+     - 3.25 mS
+     - 28.3
 
-At the hot corners gm falls by about 12 %, so 2.3 mS there needs about 130 uA a
-side, which is the plan's supply budget of 235 to 280 uA of tail.
+At the hot corners gm falls by 10 to 14 % from tt. On SKY130, 2.3 mS there
+needs about 130 uA a side, which is the plan's supply budget of 235 to 280 uA
+of tail. The 120 um IHP pair keeps a gm/Id near 21 at the hot corners, so
+there it needs only about 110 uA a side for 2.3 mS.
 
 Two other computations check the bench. A unit test replaces the pair with two
 ideal transconductors of 2 mS and 0.5 mS and reads them back within 0.1 %, and
-reads -2 mS when their drains are swapped. At tt the bench's 2.3138 mS on the
-extracted IHP pair equals the device's own gm in ``input_pair_width_sg13.sp``
-(2.3138 mS), and on SKY130 the bench's 2.288 mS lies 0.2 % under the device's
-2.294 mS in ``input_pair_cgg_sky130.sp``, whose source sits at a slightly
-different voltage.
+reads -2 mS when their drains are swapped. On SKY130 the bench's 2.288 mS at tt
+lies 0.2 % under the device's 2.294 mS in ``input_pair_cgg_sky130.sp``, whose
+source sits at a slightly different voltage. On IHP, the bench's 2.3138 mS at
+tt on the extracted 60 um pair (``make characterise`` on 2026-12-20) equalled
+the device's own gm in ``input_pair_width_sg13.sp`` (2.3138 mS). For the 120 um
+pair we ran a copy of that deck with m=32 in place of m=16, as its header
+says (ngspice on 2026-12-21). At 3.75 um and 27 C it gives 2.73790 mS, within
+0.01 % of the bench's 2.73795 mS at tt.
 
 Wiring after extraction
 -----------------------
 
 The figures below are the capacitances between two nets, summed over the
-capacitors of the extracted netlist (``signoff run`` on 2026-12-20 with
-``--only drc,lvs,pex``, build/signoff/ota_<kit>/netlists), and the cell area
-that the run reports.
+capacitors of the extracted netlist (``signoff run`` with ``--only
+drc,lvs,pex``, build/signoff/ota_<kit>/netlists), and the cell area that the
+run reports. The first table is from the run on 2026-12-20, before and after
+the changes to the gates described below, so its IHP columns are of the 60 um
+pair.
 
 .. list-table::
    :header-rows: 1
@@ -193,8 +218,8 @@ that the run reports.
    * - input pair
      - SKY130 before
      - SKY130 after
-     - IHP before
-     - IHP after
+     - IHP 60 um before
+     - IHP 60 um after
    * - GA to B
      - 4.91 fF
      - 4.79 fF
@@ -228,12 +253,12 @@ straps were cut from the ring, so that the dummy gates came out as nets of
 their own. On SKY130 GA then coupled 0.59 fF to the four dummy gates and GB
 0.30 fF, about 0.20 fF of the difference through the poly of the neighbouring
 fingers and the rest through the dummies' gate pads and straps beside the A
-gate wires. On IHP the dummy gates took 0.52 fF from GA and 0.28 fF from GB.
-The gate straps, the ring and the bus ends were already symmetric. To the rest
-of the body net GB coupled 0.02 fF (SKY130) and 0.03 fF (IHP) more than GA.
-Port B's via stack on the upper ring lies beside the first row's far bus, which
-is GB's, and the GB pin at column 1 stood half its width past the end of that
-bus (0.13 um on SKY130, 0.10 um on IHP).
+gate wires. On the 60 um IHP pair the dummy gates took 0.52 fF from GA and
+0.28 fF from GB. The gate straps, the ring and the bus ends were already
+symmetric. To the rest of the body net GB coupled 0.02 fF (SKY130) and 0.03 fF
+(60 um IHP pair) more than GA. Port B's via stack on the upper ring lies beside
+the first row's far bus, which is GB's, and the GB pin at column 1 stood half
+its width past the end of that bus (0.13 um on SKY130, 0.10 um on IHP).
 
 We changed three things in ``abba_pair.py``:
 
@@ -249,9 +274,30 @@ We changed three things in ``abba_pair.py``:
 The gates are now balanced to under 0.001 fF on both kits, and the drain
 figures stayed as they were. Each row now has one more place where an A unit
 meets a B unit, so GA to GB rose from 3.78 fF to 3.90 fF on SKY130 and from
-6.15 fF to 6.23 fF on IHP, alike for both gates. The pads of the lower stack
-reach below the ring's implant, so the input pairs grew by 1.52 um2 on SKY130
-and 0.52 um2 on IHP.
+6.15 fF to 6.23 fF on the 60 um IHP pair, alike for both gates. The pads of the
+lower stack reach below the ring's implant, so the input pairs grew by
+1.52 um2 on SKY130 and 0.52 um2 on the 60 um IHP pair.
+
+The 120 um IHP pair, with four groups a row (ABBA BAAB ABBA BAAB), reads as
+follows (``signoff run`` with ``--only drc,lvs,pex`` on 2026-12-21). Its gates
+stay balanced to the netlist's last digit (10.0898 fF each to B), and its two
+drains differ by 0.0002 fF to B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input pair
+     - IHP 120 um
+   * - GA to B, GB to B
+     - 10.09 fF
+   * - GA to GB
+     - 12.00 fF
+   * - DA to S, DB to S
+     - 22.08 fF
+   * - DA to B, DB to B
+     - 0.85 fF
+   * - area
+     - 473.43 um2
 
 The smaller pairs cannot be balanced this way. A row of four units has a
 common centroid only as ABBA or BAAB, so both of its ends hold the same device,

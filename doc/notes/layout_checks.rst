@@ -48,7 +48,7 @@ yet, so this part runs only on the test arrays of ``tests/cases``. They hold two
 and four groups in a full ring of dummies, and cases with a dropped corner
 dummy, a dropped edge dummy and groups off centre.
 
-Results of ``make layout-checks`` on 2026-12-20:
+Results of ``make layout-checks`` on 2026-12-20, and for the 120 um pair_input_sg13g2 of sizing part two the same check on 2026-12-21:
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from ..kits import KitError, get_kit
-from . import SizingError, crosscheck, data, integrator, noise, reference, spec
+from . import SizingError, crosscheck, data, integrator, noise, reference, spec, stack
 from .settling import requirement, settling_time, supply_limit_a
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -104,6 +104,10 @@ class CrossCheckError(SizingError):
     """The settling budget disagrees with its transient by more than the bound (DR21)."""
 
 
+class StackError(SizingError):
+    """A check of the sized stack fails: headroom, swing-end gain, gain, budget agreement or booster loops."""
+
+
 def size(kit, runs):
     itail = data.SETTLE_CHECK[kit.name]["itail"]
     check = crosscheck.compare(kit, runs, lambda corner: integrator.predict(kit, corner, itail))
@@ -140,6 +144,12 @@ def size(kit, runs):
     }
 
 
+def size_stack(kit, sized, runs):
+    """Part two on part one's result: the stack's devices, headroom, gain, poles, supply and faults."""
+    sized["stack"] = stack.analyse(kit, sized, runs)
+    return sized
+
+
 def summary(sized):
     kit = sized["kit"]
     lines = []
@@ -155,10 +165,44 @@ def summary(sized):
         row = least["corners"][least["highest"]]
         lines.append(f"{kit} the same with the pair {least['width_scale']:g} times as wide: {row['supply_a'] * 1e6:.1f} "
                      f"uA at {least['highest']}, supply margin {least['margin']:.1%}")
+    if "stack" in sized:
+        lines += stack_summary(kit, sized["stack"])
     for row in sized["noise"]["rows"]:
         snr = ", ".join(f"{vref} V {value:.1f} dB" for vref, value in row["snr_db"].items())
         lines.append(f"{kit} kT/C at {sized['noise']['temp_c']} C, {row['corner']}: Cs {row['cs_f'] * 1e12:.3f} pF, "
                      f"{row['noise_uv']:.1f} uV in band, SNR {snr}")
+    return lines
+
+
+def stack_summary(kit, part):
+    lines = [f"{kit} stack: " + ", ".join(f"{role} {row['fingers']} x {row['finger_um']:g}/{row['length_um']:g} um"
+                                          for role, row in part["devices"].items())]
+    for corner, row in part["corners"].items():
+        mid = row["least"]["mid"]
+        ends = min((row["least"][state] for state in ("high", "low")), key=lambda entry: entry["margin_v"])
+        boosters = ""
+        if row["boosters"]:
+            boosters = (f", boosters cross at {row['boosters']['n']['loop_unity_hz'] / 1e6:.1f} and "
+                        f"{row['boosters']['p']['loop_unity_hz'] / 1e6:.1f} MHz")
+        lines.append(f"{kit} {corner}: least margin {mid['margin_v'] * 1e3:.1f} mV ({mid['device']}) at mid-swing, "
+                     f"{ends['margin_v'] * 1e3:.1f} mV ({ends['device']}) at the swing ends; gain {row['gain_db']:.2f} dB "
+                     f"(budget {row['budget_db']:.2f}, gap {row['gap_db']:+.2f} dB), {row['end_drop_db']:.2f} dB down "
+                     f"at the swing ends; closed loop {row['phase2']['closed_hz'] / 1e6:.1f} MHz, phase margin "
+                     f"{row['phase2']['phase_margin_deg']:.1f} and {row['phase1']['phase_margin_deg']:.1f} deg"
+                     f"{boosters}; supply {row['supply_a'] * 1e6:.1f} uA")
+    supply = part["supply"]
+    lines.append(f"{kit} supply with the stack: {supply['supply_a'] * 1e6:.1f} uA at {supply['corner']}, margin "
+                 f"{supply['margin']:.1%}")
+    settle = part["settling"]
+    lines.append(f"{kit} settling with the stack's drains: {settle['settling_s'] * 1e9:.2f} ns at {settle['corner']}, "
+                 f"margin {settle['margin']:.1%}")
+    cut, halved = part["faults"]["cascode_cut"], part["faults"]["tail_halved"]
+    lines.append(f"{kit} cascode at its least length: budget {cut['budget_db']:.1f} dB at {cut['corner']}, AC "
+                 f"{cut['ac_tt_db']:.1f} dB at tt, {'under' if cut['caught'] else 'NOT under'} the row")
+    lines.append(f"{kit} tail at half its width: {halved['settling_s'] * 1e9:.1f} ns at {halved['corner']}, "
+                 f"{'over' if halved['caught'] else 'NOT over'} the limit")
+    for failure in part["failures"]:
+        lines.append(f"{kit} FAILS: {failure}")
     return lines
 
 
@@ -174,16 +218,24 @@ def main(argv=None):
     parser.add_argument("--runs", required=True, help="folder of the signoff sim runs (build/<kit>/runs)")
     parser.add_argument("--json", help="default build/<kit>/sizing.json")
     parser.add_argument("--note", help="default doc/notes/sizing_<kit>.rst")
+    parser.add_argument("--parts", choices=("one", "both"), default="both",
+                        help="part one alone (the reference budget), or both parts (make sizing)")
     args = parser.parse_args(argv)
     try:
         kit = get_kit(args.kit)
+        if args.parts == "both":
+            stack.load_runs(kit, Path(args.runs))  # before part one, which takes a minute
         sized = size(kit, Path(args.runs))
+        if args.parts == "both":
+            sized = size_stack(kit, sized, Path(args.runs))
         out = Path(args.json or ROOT / "build" / kit.name / "sizing.json")
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(sized, indent=1) + "\n")
         write_note(sized, args.note or ROOT / "doc" / "notes" / f"sizing_{kit.name}.rst")
         print("\n".join(summary(sized)))
-    except CrossCheckError as error:
+        if "stack" in sized and sized["stack"]["failures"]:
+            raise StackError(f"{kit.name}: {len(sized['stack']['failures'])} checks of the stack fail")
+    except (CrossCheckError, StackError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     except (KitError, SizingError) as error:

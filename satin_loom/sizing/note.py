@@ -26,7 +26,7 @@ TITLES = {"sky130": "SKY130", "sg13g2": "IHP SG13G2"}
 
 def render(sized):
     kit = sized["kit"]
-    title = f"Sizing of the {TITLES[kit]} OTA, part one"
+    title = f"Sizing of the {TITLES[kit]} OTA"
     text = _env.get_template("sizing_note.rst.j2").render(title=title, underline="=" * len(title),
                                                            kit_title=TITLES[kit], **sized)
     return "\n\n".join(reflow(block) for block in text.split("\n\n"))

@@ -11,7 +11,7 @@ from ..kits import KitError, get_kit
 from . import SizingError, data, spec
 from .data import input_pair
 from .settling import settling_limit_s, supply_limit_a
-from .spice import figures, header_from_env, run
+from .spice import figures, header_from_env, read_json, run
 
 # CANDIDATES
 # In the order in which they are weighed: the first that closes both budgets is taken.
@@ -65,7 +65,7 @@ INSTANCE = {
 # that switch it at fs. The core's resistor depends on the ratio K, so each is keyed by kit and K.
 NOMINAL_OHM = {
     ("sky130", 2): 5962.02, ("sky130", 3): 9079.73, ("sky130", 4): 11227.2,
-    ("sg13g2", 2): 8691.73, ("sg13g2", 3): 11541.5, ("sg13g2", 4): 13459.3,
+    ("sg13g2", 2): 8238.0, ("sg13g2", 3): 10836.5, ("sg13g2", 4): 12626.1,
 }
 POLY_KINDS = {
     "sky130": (("sky130_fd_pr__res_high_po", 0.69), ("sky130_fd_pr__res_xhigh_po", 0.69)),
@@ -77,14 +77,14 @@ POLY = {  # pieces in series: model, width and length in um
     ("sky130", 2): (("sky130_fd_pr__res_xhigh_po", 0.69, 1.89),),
     ("sky130", 3): (("sky130_fd_pr__res_xhigh_po", 0.69, 2.88),),
     ("sky130", 4): (("sky130_fd_pr__res_xhigh_po", 0.69, 3.56),),
-    ("sg13g2", 2): (("rppd", 0.5, 16.84),),
-    ("sg13g2", 3): (("rppd", 0.5, 22.45),),
-    ("sg13g2", 4): (("rppd", 0.5, 26.23),),
+    ("sg13g2", 2): (("rppd", 0.5, 15.945),),
+    ("sg13g2", 3): (("rppd", 0.5, 21.065),),
+    ("sg13g2", 4): (("rppd", 0.5, 24.59),),
 }
 SC_UNITS = 64
 SC_SIDE_UM = {
     ("sky130", 2): 10.3, ("sky130", 3): 8.32, ("sky130", 4): 7.465,
-    ("sg13g2", 2): 9.94, ("sg13g2", 3): 8.62, ("sg13g2", 4): 7.98,
+    ("sg13g2", 2): 10.21, ("sg13g2", 3): 8.895, ("sg13g2", 4): 8.24,
 }
 MIM = {"sky130": "sky130_fd_pr__cap_mim_m3_1", "sg13g2": "cap_cmim"}
 OUTPUT = "biasop.json"
@@ -674,12 +674,7 @@ def load_runs(kit, runs):
     grid = ratio = None
     for corner in spec.corners(kit):
         path = run_file(runs, corner)
-        if not path.is_file():
-            raise SizingError(f"{path}: no such file; run signoff sim ... biasop --corner {corner}")
-        try:
-            result = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise SizingError(f"{path}: line {error.lineno}: {error.msg}") from None
+        result = read_json(path, f"run signoff sim ... biasop --corner {corner}")
         try:
             if result["kit"] != kit.name or result["corner"] != corner:
                 raise SizingError(f"{path}: holds {result['kit']} {result['corner']}, not {kit.name} {corner}")

@@ -1,5 +1,6 @@
 """ngspice runs of the sizing decks: one thread and one folder per run."""
 
+import json
 import math
 import os
 import re
@@ -91,3 +92,14 @@ def header_from_env():
     if not Path(header).is_file():
         raise SizingError(f"{header}: no such file")
     return Path(header), corner
+
+
+def read_json(path, hint):
+    """A run's JSON result; a missing file names the hint (how to make it), a garbled one its line."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such file; {hint}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: line {error.lineno}: {error.msg}") from None
