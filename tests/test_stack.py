@@ -460,3 +460,63 @@ def test_budget_with_one_ro_off_by_two_disagrees(tt_run, name, factor):
     devices[name]["gds"] *= factor
     refuses(stack.check_agreement, "tt", stack.gain_budget(get_kit("sky130"), devices)["gain_db"],
             tt_run["phase2"]["dc_gain_db"])
+
+
+# SECOND COMPUTATIONS OF THE AC FIGURES
+# The unity-gain frequency against gm1 / (2 pi C) with C the bench's load and the cascodes'
+# drains from the tables, and each IHP booster's crossing against its sensing input's gm over
+# its cascode's gate capacitance from the tables. The bands hold the runs of 2026-12-21 (0.97
+# and 0.85 for the unity gain, 1.30 and 1.34 for the boosters) and refuse a factor of 2.
+
+UNITY_BAND = (0.75, 1.25)
+BOOSTER_BAND = (0.7, 1.6)
+
+
+@pytest.fixture(scope="module")
+def ihp_tt_run(tmp_path_factory):
+    out = tmp_path_factory.mktemp("stack_sg13g2")
+    result = subprocess.run(["signoff", "sim", "signoff/ota_sg13g2.toml", "stack", "--corner", "tt", "--schematic",
+                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return json.loads((out / "spec" / "stack" / "tt" / "stack.json").read_text())
+
+
+def unity_by_hand(kit, run):
+    from satin_loom.sizing.stack_bench import load_capacitance
+
+    load, _ = load_capacitance(kit, run["corner"], 2)
+    devices = stack.sized_design(kit)["devices"]
+    target = stack.targets(kit, run["corner"])
+    drains = sum(stack.point(kit, devices[role], run["corner"], run["tail_a"] / 2, target["vds"][role])["cdd_f"]
+                 for role in ("cascode_n", "cascode_p"))
+    return run["mid"]["devices"]["PA"]["gm"] / (2 * math.pi * (load + drains))
+
+
+def booster_crossing_by_hand(kit, run, role, sense):
+    from satin_loom.sizing import tables
+
+    device = stack.sized_design(kit)["devices"][role]
+    width = device.width * device.fingers
+    row = tables.load(kit, kit.device(device.polarity, device.flavour)).point(
+        run["corner"], device.length, run["tail_a"] / 2 * 1e6 / width)
+    return run["mid"]["devices"][sense]["gm"] / (2 * math.pi * row["cgg_per_um_ff"] * width * 1e-15)
+
+
+def within(value, band):
+    return band[0] < value < band[1]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_unity_gain_against_gm_over_c(kit, tt_run, ihp_tt_run):
+    run = tt_run if kit == "sky130" else ihp_tt_run
+    ratio = run["phase2"]["unity_hz"] / unity_by_hand(get_kit(kit), run)
+    assert within(ratio, UNITY_BAND)
+    assert not within(2 * ratio, UNITY_BAND) and not within(ratio / 2, UNITY_BAND)
+
+
+@pytest.mark.parametrize("kind, role, sense", [("n", "cascode_n", "BNA2"), ("p", "cascode_p", "BPA2")])
+def test_booster_crossing_against_gm_over_c(ihp_tt_run, kind, role, sense):
+    ratio = ihp_tt_run["boosters"][kind]["loop_unity_hz"] / booster_crossing_by_hand(get_kit("sg13g2"), ihp_tt_run,
+                                                                                      role, sense)
+    assert within(ratio, BOOSTER_BAND)
+    assert not within(2 * ratio, BOOSTER_BAND) and not within(ratio / 2, BOOSTER_BAND)

@@ -672,8 +672,15 @@ point's gm and the tables' capacitances, lie at 0.55 to 1.66 GHz on SKY130 and
 1.58 to 2.24 GHz on IHP. The IHP booster loops cross at 28.0 to 42.0 MHz on the
 NMOS side and 53 to 87 MHz on the PMOS side, above the phase-2 closed loop at
 every corner (the least ratio is 1.17, at ss_hot) and far under the cascode
-poles. They cross under the phase-1 closed loop, which does not settle a step:
-in phase 1 the integrator holds its output.
+poles. They cross under the phase-1 closed loop, which does not settle a step,
+because in phase 1 the integrator holds its output.
+
+Two hand computations check these figures at tt (``tests/test_stack.py``, on
+runs of the stack bench on 2026-12-21). The unity-gain frequency reads 0.97
+(SKY130) and 0.85 (IHP) of gm1 / (2 pi C), with C the bench's load and the
+cascodes' drains from the tables, and the IHP boosters cross at 1.30 and 1.34
+times their sensing input's gm over their cascode's gate capacitance from the
+tables. Both are held to bands that a factor of 2 leaves.
 
 Supply
 ------

@@ -185,7 +185,8 @@ def stack_summary(kit, part):
             boosters = (f", boosters cross at {row['boosters']['n']['loop_unity_hz'] / 1e6:.1f} and "
                         f"{row['boosters']['p']['loop_unity_hz'] / 1e6:.1f} MHz")
         lines.append(f"{kit} {corner}: least margin {mid['margin_v'] * 1e3:.1f} mV ({mid['device']}) at mid-swing, "
-                     f"{ends['margin_v'] * 1e3:.1f} mV ({ends['device']}) at the swing ends; gain {row['gain_db']:.2f} dB "
+                     f"{ends['margin_v'] * 1e3:.1f} mV ({ends['device']}) at the swing ends; "
+                     f"gain {row['gain_db']:.2f} dB "
                      f"(budget {row['budget_db']:.2f}, gap {row['gap_db']:+.2f} dB), {row['end_drop_db']:.2f} dB down "
                      f"at the swing ends; closed loop {row['phase2']['closed_hz'] / 1e6:.1f} MHz, phase margin "
                      f"{row['phase2']['phase_margin_deg']:.1f} and {row['phase1']['phase_margin_deg']:.1f} deg"

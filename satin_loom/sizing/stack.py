@@ -567,7 +567,8 @@ def bias_branches(kit):
     if rules(kit)["boosted"]:
         booster = BOOSTER[kit.name]
         fold = booster["sink_a"] - booster["tail_a"] / 2
-        result[f"booster bias mirrors at 1:{BIAS_RATIO}"] = 2 * (booster["tail_a"] + booster["sink_a"] + fold) / BIAS_RATIO
+        mirrored = 2 * (booster["tail_a"] + booster["sink_a"] + fold)
+        result[f"booster bias mirrors at 1:{BIAS_RATIO}"] = mirrored / BIAS_RATIO
     buffer = BUFFER[kit.name]
     result[f"VCMI buffer bias mirrors at 1:{BIAS_RATIO}"] = (buffer["amp_a"] + buffer["pullup_a"]) / BIAS_RATIO
     return result
@@ -610,7 +611,8 @@ def settling(kit, design, run, tail_a, gm_s):
     cascode, pair = devices["CNA"], devices["PA"]
     into = cascode["gm"] + cascode["gmb"] + cascode["gds"]
     share = into / (into + pair["gds"])
-    figures = dict(figures, cout_f=drains, rout_ohm=budget["rn_ohm"] * budget["rp_ohm"] / (budget["rn_ohm"] + budget["rp_ohm"]),
+    rout = budget["rn_ohm"] * budget["rp_ohm"] / (budget["rn_ohm"] + budget["rp_ohm"])
+    figures = dict(figures, cout_f=drains, rout_ohm=rout,
                    pole2_hz=node_poles(kit, design, run)["x_hz"], share=share,
                    output_gm_s=share * figures["gm_s"], output_slew_a=share * tail_a)
     integ = integrator.assemble(kit, corner, figures)
@@ -651,6 +653,9 @@ def analyse(kit, sized_one, runs):
         result = {
             "target": run["target"], "nodes": {key_: value for key_, value in run["mid"].items() if key_ != "devices"},
             "margins": {state: margins(run[state]["devices"], run[state]["devices"].keys()) for state in STATES},
+            "saturation": {state: {name: {"vds_v": abs(run[state]["devices"][name]["vds"]),
+                                          "vdsat_v": abs(run[state]["devices"][name]["vdsat"])}
+                                   for name in STACK_DEVICES} for state in STATES},
             "least": {state: {"device": device, "margin_v": value} for state, (device, value) in room.items()},
             "end_drop_db": end_drop(run), "gain_ends_db": {state: run[state]["gain_db"] for state in ("high", "low")},
             "gain_db": ac, "budget_db": budget["gain_db"], "gap_db": budget["gain_db"] - ac,
@@ -685,6 +690,7 @@ def analyse(kit, sized_one, runs):
 
     highest, _ = worst({corner: row["supply_a"] for corner, row in corners.items()})
     slowest, slowest_s = worst({corner: row["settling_s"] for corner, row in corners.items()})
+    cut_tt_db = corners["tt"]["faults"]["cascode_cut"]["ac_db"]
     cut_worst, cut_db = worst({corner: row["faults"]["cascode_cut"]["budget_db"] for corner, row in corners.items()},
                               largest=False)
     halved_corner, halved_s = worst({corner: row["faults"]["tail_halved"]["settling_s"]
@@ -709,8 +715,8 @@ def analyse(kit, sized_one, runs):
                      "margin": 1 - slowest_s / limit_s, "disagreement": disagreement},
         "faults": {"cascode_cut": {"corner": cut_worst, "budget_db": cut_db,
                                    "length_um": corners["tt"]["faults"]["cascode_cut"]["length_um"],
-                                   "ac_tt_db": corners["tt"]["faults"]["cascode_cut"]["ac_db"],
-                                   "caught": cut_db < row_db and corners["tt"]["faults"]["cascode_cut"]["ac_db"] < row_db},
+                                   "ac_tt_db": cut_tt_db,
+                                   "caught": cut_db < row_db and cut_tt_db < row_db},
                    "tail_halved": {"corner": halved_corner, "settling_s": halved_s, "caught": halved_s > limit_s}},
         "failures": failures,
     }

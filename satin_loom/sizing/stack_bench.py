@@ -297,8 +297,7 @@ def run_corner(kit, header, corner, folder):
                        analyses=prints + incremental())
         output = run(kit, text, folder / name, "end")
         where = f"{folder}/{name}/end.out"
-        result[name] = {"devices": read_devices(output, where), "gain_db": figures(output, ["gain_db"], where)["gain_db"],
-                        **figures(output, list(nodes(kit)), where)}
+        result[name] = {"devices": read_devices(output, where), **figures(output, ["gain_db", *nodes(kit)], where)}
 
     if stack.rules(kit)["boosted"]:
         result["boosters"] = booster_loops(kit, header, design, corner, target, folder)

@@ -104,12 +104,29 @@ Node voltages at mid-swing
 Headroom
 --------
 
-Vds less the model's saturation voltage (BSIM4 vdsat, PSP vdss) of every stack
-device in mV, side A and side B, at mid-swing and at both swing ends. Every
-device must keep {{ "%.0f"|format(stack.bounds.mid_margin_v * 1e3) }} mV at
-mid-swing. At the swing ends a device may fall under its saturation voltage
-where the gain stays within {{ "%g"|format(stack.bounds.end_gain_db) }} dB of
-mid-swing less a margin of {{ "%g"|format(stack.bounds.end_gain_margin_db) }} dB.
+Every stack device's Vds against the model's saturation voltage (BSIM4 vdsat,
+PSP vdss) at mid-swing, in mV, side A and side B.
+
+.. list-table:: Vds / saturation voltage at mid-swing (mV)
+   :header-rows: 1
+
+   * - corner
+{% for device in ("TAIL", "PA", "PB", "CNA", "CNB", "CPA", "CPB", "LA", "LB") %}
+     - {{ device }}
+{% endfor %}
+{% for corner, row in stack.corners.items() %}
+   * - {{ corner }}
+{% for device in ("TAIL", "PA", "PB", "CNA", "CNB", "CPA", "CPB", "LA", "LB") %}
+     - {{ "%.0f"|format(row.saturation.mid[device].vds_v * 1e3) }} / {{ "%.0f"|format(row.saturation.mid[device].vdsat_v * 1e3) }}
+{% endfor %}
+{% endfor %}
+
+The margins, Vds less the saturation voltage in mV, at mid-swing and at both
+swing ends, with the device that holds the least. Every device must keep
+{{ "%.0f"|format(stack.bounds.mid_margin_v * 1e3) }} mV at mid-swing. At the
+swing ends a device may fall under its saturation voltage where the gain stays
+within {{ "%g"|format(stack.bounds.end_gain_db) }} dB of mid-swing less a margin
+of {{ "%g"|format(stack.bounds.end_gain_margin_db) }} dB.
 
 {% for state, label in (("mid", "mid-swing"), ("high", "OUTP high"), ("low", "OUTP low")) %}
 .. list-table:: {{ label }}
