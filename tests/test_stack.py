@@ -430,13 +430,17 @@ def test_get_kit_refuses_nokit():
 # STACK BENCH AT TT
 # signoff sim runs the bench on the pair's schematic; without signoff this test fails.
 
-@pytest.fixture(scope="module")
-def tt_run(tmp_path_factory):
-    out = tmp_path_factory.mktemp("stack_sky130")
-    result = subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", "stack", "--corner", "tt", "--schematic",
+def stack_run(kit, tmp_path_factory):
+    out = tmp_path_factory.mktemp(f"stack_{kit}")
+    result = subprocess.run(["signoff", "sim", f"signoff/ota_{kit}.toml", "stack", "--corner", "tt", "--schematic",
                              "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     return json.loads((out / "spec" / "stack" / "tt" / "stack.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    return stack_run("sky130", tmp_path_factory)
 
 
 def test_budget_agrees_with_the_ac_run(tt_run):
@@ -474,11 +478,7 @@ BOOSTER_BAND = (0.7, 1.6)
 
 @pytest.fixture(scope="module")
 def ihp_tt_run(tmp_path_factory):
-    out = tmp_path_factory.mktemp("stack_sg13g2")
-    result = subprocess.run(["signoff", "sim", "signoff/ota_sg13g2.toml", "stack", "--corner", "tt", "--schematic",
-                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return json.loads((out / "spec" / "stack" / "tt" / "stack.json").read_text())
+    return stack_run("sg13g2", tmp_path_factory)
 
 
 def unity_by_hand(kit, run):
