@@ -16,13 +16,15 @@ export, the guard rings, the ABBA input pair, the cascode mirror, the capacitor
 arrays, the switches, transmission gates, boosted switches and shielded bias
 lines, signed off for DRC, LVS and extraction on both kits, the centroid and
 ring checks with the planted faults ``ring_segment_cut`` and
-``cap_dummy_dropped``, and two sizing steps (``doc/notes/sizing.rst``): gm/Id
-tables, the settling budget with its transient cross-check and the budget of
-each candidate bias reference, then every device of the OTA's stack with the
+``cap_dummy_dropped``, and three sizing steps (``doc/notes/sizing.rst``):
+gm/Id tables, the settling budget with its transient cross-check and the budget
+of each candidate bias reference, then every device of the OTA's stack with the
 VCMI replica and buffer, and the stack's headroom, gain, poles and supply from
-operating points and AC runs of the schematic core at every corner. Of the rows
-below DR7, DR22 and DR23 are built. The OTA macro, its CMFB and bias, the rest
-of the sizing, the benches, the model and the other planted faults are not
+operating points and AC runs of the schematic core at every corner, then Vref
+from the ideal loop after its two proofs, the kT/C noise at that Vref and the
+CMFB's operating point and refresh over the corners. Of the rows below DR7,
+DR22 and DR23 are built. The OTA macro, its CMFB and bias, the switch check of
+the sizing, the benches, the model bench and the other planted faults are not
 built yet. A row changes state only when its covering test or run exists and
 passes on both kits. DR16 and DR17 are also rows of the project's own sign-off
 configurations (``release_after_pd`` and ``phase_margin_phase1``), open until
@@ -54,10 +56,11 @@ open items they bear on.
        rows at all five corners.
      - budgets built, not closed: ``make sizing`` computes both margins for
        every candidate on both kits from operating points at every corner,
-       and no candidate closes (closest the switched-capacitor resistor, -16.1 %
-       and -16.4 % on SKY130 on 2026-12-20, -10.1 % and -11.1 % on IHP with
-       the 120 um pair of sizing part two on 2026-12-21). Even a reference
-       that fits every corner misses the supply row by 8.9 % and 11.2 %. With
+       and no candidate closes (closest the switched-capacitor resistor, -17.8 %
+       and -16.4 % on SKY130, -11.1 % and -11.1 % on IHP with the 120 um pair
+       of sizing part two and the step of part three's Vref, ``make sizing``
+       on 2026-12-21). Even a reference that fits every corner misses the
+       supply row by 9.9 % and 11.4 %. With
        the stack's own branches (part two) the supply reads 346.6 uA and
        341.2 uA at the highest-current corner, so the conflict stands open in
        ``plan:sizing`` (``doc/notes/sizing.rst``). The rows are not built.
@@ -148,10 +151,16 @@ open items they bear on.
        0.72 to 1.13 with amplitude and fails the 0.99 to 1.01 row on the ideal
        loop.
      - minor
-     - k is the static least-squares slope over plus and minus 1.5 Vref. The
-       NTF is checked through v[n] - u[n-2] = q[n] - 2 q[n-1] + q[n-2].
+     - k is the static gain E[v^2] / E[v y2] of the quantizer over plus and
+       minus 1.5 Vref (DR26). The NTF is checked through v[n] - u[n-2] =
+       q[n] - 2 q[n-1] + q[n-2].
      - Ideal-loop rows. Unit test of both definitions.
-     - not built yet
+     - proofs built, rows not built: ``make sizing`` computes k exactly from
+       the quantizer's steps (1 to twelve digits), the identity to 4.4e-16
+       Vref and the fitted in-band NTF within 4.4e-9 dB before any figure of
+       the ideal loop, and prints only the failure when one fails.
+       ``tests/test_model.py`` fails thresholds at Vref/4 and b2 = 1. The
+       model bench and its rows are not built
    * - DR9
      - The ideal tri-level loop peaks at 64 to 65 dB SQNR at OSR 32, so no
        capacitor size meets the 66 dB stretch row.
@@ -159,7 +168,11 @@ open items they bear on.
      - None possible for this loop. The row stays and prints as unmet with the
        analysis, and Cs is not sized against it.
      - Model bench SNDR with the ideal loop's SQNR beside it.
-     - not built yet
+     - sizing figure built, model bench not built: the ideal loop peaks at
+       64.7, 63.7 and 65.0 dB SQNR at the three tones, and with the drawn Cs
+       and part three's Vref the peak SNDR at 85 C is 62.1 dB (SKY130) and
+       60.4 dB (IHP) at ff_hot, printed as unmet against 66 dB (``make
+       sizing`` on 2026-12-21)
    * - DR10
      - Taking Vref from the first integrator alone lets the second integrator
        reach 3.3 Vref, 0.60 V on SKY130 against a 0.5 V half-swing.
@@ -167,10 +180,13 @@ open items they bear on.
      - Vref is set from both integrators at the largest input in use over three
        tone frequencies, and the model clips both at the measured swing.
      - Sizing test. Model bench.
-     - not built yet; the integrator array's CI/CS ratio, which the model
-       will take, is measured by ``make characterise``. Sizing part one takes
-       a step of twice the plan's expected Vref (0.30 V on SKY130, 0.18 V on
-       IHP) until part three fixes Vref from both integrators
+     - sizing built, model bench not built: ``make sizing`` sweeps the ideal
+       loop over amplitude at three tones, fixes the largest input at
+       -3 dBFS, where both integrators peak at 2.378 and 2.629 Vref, and
+       takes Vref 10 % inside the swing row: 171 mV on SKY130 and 102 mV on
+       IHP, whose twice is the settling budget's step (``make sizing`` on
+       2026-12-21). A committed Vref over the allowed one fails. The model's
+       clipping waits for the model bench
    * - DR11
      - Unity DC feedback in the offset and AC benches biases the input at VCM,
        a point the integrator never uses and at which the IHP stack does not
@@ -200,16 +216,14 @@ open items they bear on.
        settling budget, and the settling row wins, so Cs is the largest that
        keeps the settling margin.
      - Sizing test. Settling row on IHP.
-     - partly built: the budget carries the extracted Cs at every corner, and
-       ``make sizing`` (run on 2026-12-20) prints the kT/C noise of the drawn
-       Cs at 85 C (65.6 dB
-       for a sine of 0.09 V peak on IHP at ff_hot) and the worst settling
-       against Cs at the closest candidate's tail. With the 2 pF load and the
-       extracted parasitics, a larger Cs costs little: on IHP with the 120 um
-       pair 1.59 pF settles in 44.5 ns against 44.0 ns with the drawn 0.61 pF,
-       and 0.76 to 1.22 pF is the fastest (``make sizing`` on 2026-12-21). Cs
-       stays as drawn, and the choice is left to sizing part three with the
-       noise. The settling row is not built
+     - sizing built, settling row not built: the budget carries the extracted
+       Cs at every corner, and ``make sizing`` prints the kT/C noise of the
+       drawn Cs at 85 C with part three's Vref (SNR 63.7 dB at -3 dBFS on IHP
+       at ff_hot, peak SNDR 60.4 dB) and the worst settling against Cs. With
+       the 2 pF load and the extracted parasitics a larger Cs costs little:
+       on IHP 1.59 pF settles in 45.11 ns against 44.46 ns with the drawn
+       0.61 pF, and 0.92 pF is the fastest on both kits (``make sizing`` on
+       2026-12-21). Cs stays as drawn, and no Cs keeps a settling margin
    * - DR14
      - With no rule for VCMI across corners, a fixed VCMI puts the tail in
        triode at ss_cold or the IHP input pair in triode at the hot corners,
@@ -253,7 +267,12 @@ open items they bear on.
        after normal operation and a long power-down and reports the longer
        time.
      - Release row with both runs at all corners.
-     - not built yet
+     - sizing figure built, clamp and release row not built: ``make sizing``
+       counts the refresh from an uncharged start, after a clamped power-down
+       and in the unclamped case at every corner. With the clamp the output
+       common mode is in its linear range within two cycles (167 ns) on both
+       kits, and unclamped it takes two to four (``make sizing`` on
+       2026-12-21)
    * - DR17
      - Phase margin is probed only in phase 2. In phase 1 Cs leaves the summing
        node, the feedback factor rises from 0.42 to 0.72, and 60 degrees in
@@ -394,7 +413,11 @@ open items they bear on.
        is exactly 1 for Vref/2 and 8/7 for Vref/4, and is the k of the NTF
        identity.
      - The model's proof tests. ideal_gain row.
-     - not built yet (sizing part three)
+     - proof built, row not built: ``make sizing`` computes k = E[v^2] /
+       E[v y2] as 1.000000000000 for the right quantizer, and
+       ``tests/test_model.py`` reads 8/7 for thresholds at Vref/4 and 8/9 for
+       the least-squares slope, which is not used (``make sizing`` on
+       2026-12-21)
    * - DR27
      - The reference was chosen on a supply that counts the bias core, the
        tail mirror and the input pair alone, while the replicas, the

@@ -151,6 +151,16 @@ def test_none_closes_names_the_closest(tmp_path):
     assert result["closest"] == "poly"
 
 
+@pytest.mark.parametrize("sc_s, rbias_s, closest", [(41.0e-9, 40.8e-9, "sc"), (40.8e-9, 41.0e-9, "sc"),
+                                                   (41.0e-9, 40.4e-9, "rbias"), (40.4e-9, 41.0e-9, "sc")])
+def test_closest_within_the_disagreement_keeps_the_order(tmp_path, sc_s, rbias_s, closest):
+    # settling margins of -2.5, -2.0 and -1.0 % against 40 ns; 0.5 % apart is within the 1 %
+    # disagreement and 1.5 % is not
+    result = choose(tmp_path, {"poly": 44e-9, "sc": sc_s, "rbias": rbias_s}, disagreement=0.01)
+    assert result["chosen"] is None
+    assert result["closest"] == closest
+
+
 # RATIO AND CORE FIGURES
 
 @pytest.mark.parametrize("low, high", [("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")])

@@ -149,13 +149,13 @@ def edit_log(runs, corner, old, new):
 def test_measure_reads_both_corners():
     measured = measure(SKY130, CASES / "settle_sky130")
     assert list(measured) == ["tt", "ss_hot"]
-    assert measured["tt"]["rise_s"] == pytest.approx(38.075e-9)
-    assert measured["ss_hot"]["fall_s"] == pytest.approx(42.835e-9)
-    assert measured["ss_hot"]["step_fall_v"] == pytest.approx(-0.299838)
+    assert measured["tt"]["rise_s"] == pytest.approx(38.585e-9)
+    assert measured["ss_hot"]["fall_s"] == pytest.approx(43.345e-9)
+    assert measured["ss_hot"]["step_fall_v"] == pytest.approx(-0.341813)
 
 
 def test_garbled_figure_fails():
-    with pytest.raises(SizingError, match=r"ss_hot/run.log: t_fall_ns = '42.8.35' is not a number"):
+    with pytest.raises(SizingError, match=r"ss_hot/run.log: t_fall_ns = '43.3.45' is not a number"):
         measure(SKY130, CASES / "settle_garbled")
 
 
@@ -168,39 +168,39 @@ def test_missing_log_fails(tmp_path):
 
 def test_repeated_figure_fails(tmp_path):
     runs = copy_runs(tmp_path)
-    edit_log(runs, "tt", "t_rise_ns = 38.075\n", "t_rise_ns = 38.075\nt_rise_ns = 30\n")
+    edit_log(runs, "tt", "t_rise_ns = 38.585\n", "t_rise_ns = 38.585\nt_rise_ns = 30\n")
     with pytest.raises(SizingError, match="t_rise_ns printed 2 times"):
         measure(SKY130, runs)
 
 
 def test_missing_figure_fails(tmp_path):
     runs = copy_runs(tmp_path)
-    edit_log(runs, "tt", "step_rise_v = 0.299761\n", "")
+    edit_log(runs, "tt", "step_rise_v = 0.341725\n", "")
     with pytest.raises(SizingError, match="step_rise_v printed 0 times"):
         measure(SKY130, runs)
 
 
 def test_step_of_the_wrong_sign_fails(tmp_path):
     runs = copy_runs(tmp_path)
-    edit_log(runs, "ss_hot", "step_fall_v = -0.299838", "step_fall_v = 0.299838")
-    with pytest.raises(SizingError, match="step_fall_v = 0.299838 V; -0.3 V within 5%"):
+    edit_log(runs, "ss_hot", "step_fall_v = -0.341813", "step_fall_v = 0.341813")
+    with pytest.raises(SizingError, match="step_fall_v = 0.341813 V; -0.342 V within 5%"):
         measure(SKY130, runs)
 
 
 def test_another_kits_runs_fail():
-    with pytest.raises(SizingError, match="step_rise_v = 0.299761 V; \\+0.18 V"):
+    with pytest.raises(SizingError, match="step_rise_v = 0.341725 V; \\+0.204 V"):
         measure(get_kit("sg13g2"), CASES / "settle_sky130")
 
 
 def test_settling_late_in_the_window_fails(tmp_path):
     runs = copy_runs(tmp_path)
-    edit_log(runs, "tt", "t_fall_ns = 38.075", "t_fall_ns = 100.5")
+    edit_log(runs, "tt", "t_fall_ns = 38.585", "t_fall_ns = 100.5")
     with pytest.raises(SizingError, match="t_fall_ns = 100.5 ns"):
         measure(SKY130, runs)
 
 
 # COMPARISON
-MEASURED_S = {"tt": 38.075e-9, "ss_hot": 42.835e-9}
+MEASURED_S = {"tt": 38.585e-9, "ss_hot": 43.345e-9}
 
 
 def predictor(disagreements):
@@ -221,10 +221,10 @@ def test_compare_picks_the_larger_disagreement(disagreements, worst):
 
 def test_compare_takes_the_later_direction(tmp_path):
     runs = copy_runs(tmp_path)
-    edit_log(runs, "tt", "t_fall_ns = 38.075", "t_fall_ns = 39.5")
+    edit_log(runs, "tt", "t_fall_ns = 38.585", "t_fall_ns = 39.5")
     row = compare(SKY130, runs, predictor({"tt": 0, "ss_hot": 0}))["corners"]["tt"]
     assert row["measured_s"] == pytest.approx(39.5e-9)
-    assert row["disagreement"] == pytest.approx(38.075 / 39.5 - 1)
+    assert row["disagreement"] == pytest.approx(38.585 / 39.5 - 1)
 
 
 def test_just_past_the_bound_fails():

@@ -118,8 +118,8 @@ def test_a_missing_corner_fails(runs, tmp_path, capsys):
     assert not (tmp_path / "note.rst").exists()
 
 
-def test_both_parts_without_stack_runs_fail(runs, tmp_path, capsys):
-    assert sizing(runs, tmp_path, parts="both") == 2
+def test_all_parts_without_stack_runs_fail(runs, tmp_path, capsys):
+    assert sizing(runs, tmp_path, parts="all") == 2
     assert "stack_tt" in capsys.readouterr().err
     assert not (tmp_path / "note.rst").exists()
 

@@ -137,7 +137,10 @@ the least of the widths it now tries (338.6, 334.7, 341.5 and 362.6 uA at 0.75,
 switched-capacitor resistor, moved from a settling margin of -13.6 % and a
 supply margin of -14.8 % to -10.1 % and -11.1 %, so it still does not close.
 The settling budget's cross-check against its transient reads -2.3 % at tt and
--2.2 % at ss_hot with the wider pair, inside its 5 % bound.
+-2.2 % at ss_hot with the wider pair, inside its 5 % bound. These figures are
+for a step of 0.18 V. With the step of 0.204 V that sizing part three fixes the
+bound reads 334.1 uA, the candidate -11.1 % and -11.1 %, and the cross-check
+-2.1 % at both corners (``make sizing`` on 2026-12-21).
 
 Characterisation after extraction
 ---------------------------------

@@ -13,7 +13,9 @@ budgets and writes ``build/<kit>/sizing.json`` and the generated notes
 Part two (from "The stack" below) sizes every device of the OTA beyond the
 input pair for the tail that part one's closest reference gives, and checks the
 headroom, the gain, the poles and the supply of the sized schematic OTA at
-every corner.
+every corner. Part three (from "The ideal loop" below) fixes Vref from the
+ideal loop after its two proofs, gives the noise that Cs leaves at that Vref,
+and the CMFB's operating point and refresh over the corners.
 
 On both kits no candidate closes. The closest is the switched-capacitor
 resistor, and a reference that gave each corner exactly the tail it needs would
@@ -179,8 +181,8 @@ Cross-check against a transient
 The ``settlecheck`` bench runs the phase-2 integrator with the extracted input
 pair and both extracted arrays, a plain kit NMOS cascode of 16 fingers at
 L = 0.5 um, an ideal tail of 230 uA and ideal loads whose correction sees the
-common mode alone. It steps the output by 2 Vref (0.30 V on SKY130, 0.18 V on
-IHP) up and then down, with phase 2 stretched to 200 ns and the band centred
+common mode alone. It steps the output by 2 Vref (0.342 V on SKY130, 0.204 V
+on IHP, from part three's Vref) up and then down, with phase 2 stretched to 200 ns and the band centred
 on the value at its end. It carries the same wiring allowance as the budget.
 Halving the time step moved no figure by more than 2.5 ps.
 
@@ -242,7 +244,12 @@ The IHP columns above are those of the first pair of 60 um. With the 120 um
 pair of part two the transient reads 36.01 ns at tt and 40.77 ns at ss_hot, and
 the budget 35.19 ns and 39.86 ns, -2.3 % and -2.2 % (``make sizing`` on
 2026-12-21). We did not trace the change from -0.6 % further. It stays within
-the 5 % bound, and the candidates must now clear 2.3 %.
+the 5 % bound. Until part three fixed Vref the step was twice the plan's
+expected Vref, 0.30 V on SKY130 and 0.18 V on IHP. With part three's step,
+13 % larger on both kits, the transient reads 38.59 ns and 43.34 ns on SKY130
+and 36.12 ns and 40.88 ns on IHP at tt and ss_hot, and the budget disagrees by
++0.4 % and +0.8 % on SKY130 and by -2.1 % at both corners on IHP (``make
+sizing`` on 2026-12-21). The candidates must now clear 0.84 % and 2.1 %.
 
 Candidate references
 --------------------
@@ -354,8 +361,8 @@ What closes and what does not
 -----------------------------
 
 The generated notes hold both margins of every candidate at every corner. In
-``make sizing`` on 2026-12-20 (SKY130) and 2026-12-21 (IHP, 120 um pair) the
-least margins were:
+``make sizing`` on 2026-12-21, with the 120 um IHP pair and part three's step,
+the least margins were:
 
 .. list-table::
    :header-rows: 1
@@ -364,26 +371,33 @@ least margins were:
      - SKY130 settling, supply
      - IHP settling, supply
    * - low-TC poly
-     - -32.2 %, -34.1 %
-     - -30.5 %, -29.4 %
+     - -34.3 %, -34.1 %
+     - -31.9 %, -29.4 %
    * - switched capacitor
-     - -16.1 %, -16.4 %
-     - -10.1 %, -11.1 %
+     - -17.8 %, -16.4 %
+     - -11.1 %, -11.1 %
    * - RBIAS
-     - -16.8 %, -15.6 %
-     - -22.5 %, -20.3 %
+     - -16.5 %, -17.6 %
+     - -21.3 %, -22.6 %
 
-With the first IHP pair of 60 um they were -34.4 % and -35.2 % (poly),
+On SKY130 the RBIAS's least margin is 0.2 % better than the switched
+capacitor's, inside the cross-check's disagreement of 0.84 %. Margins that the
+budget cannot tell apart do not decide, so the candidates' order does, and the
+switched-capacitor resistor stays the closest candidate, whose tails part two
+is sized for. With the step of 0.30 V (``make sizing`` on 2026-12-20) SKY130
+read -32.2 % and -34.1 % (poly), -16.1 % and -16.4 % (switched capacitor) and
+-16.8 % and -15.6 % (RBIAS), and the 120 um IHP pair at 0.18 V read -10.1 % and
+-11.1 % (switched capacitor). With the first IHP pair of 60 um they were -34.4 % and -35.2 % (poly),
 -13.6 % and -14.8 % (switched capacitor) and -26.1 % and -25.1 % (RBIAS).
 
 A reference that gave each corner exactly the tail that settles there still
-draws 326.8 uA at ff_hot on SKY130 and, with the 60 um IHP pair, 348.6 uA on
+draws 329.6 uA at ff_hot on SKY130 (326.8 uA with the step of 0.30 V) and, with the 60 um IHP pair, 348.6 uA on
 IHP with the same estimates. Widening the input pair helped IHP up to about
 twice its width (328.0 uA from the tables) and does not help SKY130, whose drawn
 80 um is near its best, so part two took 120 um on IHP. With the extracted
-120 um pair the bound reads 333.5 uA, a little over the tables' estimate,
-because the cross-check now disagrees by 2.3 % and every candidate must clear
-that margin. So the conflict is not in the reference. At 85 C the pair's gm/Id falls to about 17.5,
+120 um pair and part three's step the bound reads 334.1 uA, a little over the
+tables' estimate, because the cross-check disagrees by 2.1 % and every
+candidate must clear that margin. So the conflict is not in the reference. At 85 C the pair's gm/Id falls to about 17.5,
 and the settling row then asks for about 255 uA of tail on both kits into a
 load of about 5 pF a side, before 74 uA (SKY130) and 91 uA (IHP) of bias
 branches and estimates.
@@ -395,24 +409,18 @@ part two must judge the reference again on their figures.
 Because no candidate is chosen, the largest RBIAS pin capacitance (DR18) is not
 computed here. It belongs to the bias generator if RBIAS is taken there.
 
-Noise
------
-
-Equation 5.3 of the reference thesis (section 5.1.1) gives the in-band kT/C
-noise of the first integrator as 2 (1 + b1) kT / (Cs OSR). At 85 C and OSR 32
-the drawn Cs leaves about 30 uV rms in band at ss_hot and 34 uV at ff_hot on
-both kits, so a sine of Vref peak sees 70.0 dB on SKY130 (Vref 0.15 V) and
-65.6 dB on IHP (0.09 V) at ff_hot. The plan's run of the ideal loop peaks at 64
-to 65 dB SQNR, so the sum stays under the 66 dB stretch row (DR9).
+Size of Cs
+----------
 
 On IHP a Cs near 1.6 pF would keep the noise 6 dB under the loop's SQNR. The
 plan's study put its cost at 12 % of settling time, but with the 2 pF load and
 the extracted parasitics in the budget a larger Cs mostly raises the feedback
-factor. At the switched-capacitor candidate's tails on IHP, 1.59 pF settles in 44.5 ns
-at the worst corner against 44.0 ns with the drawn 0.61 pF, and 0.76 to
-1.22 pF is the fastest, as 0.78 to 1.25 pF is on SKY130 (the "Size of Cs" tables of the generated
-notes). Cs stays as drawn here, and part three takes the choice with the noise
-(DR13).
+factor. At the switched-capacitor candidate's tails and part three's step,
+1.59 pF settles in 45.11 ns at the worst corner on IHP against 44.46 ns with
+the drawn 0.61 pF, and 0.92 pF is the fastest at 43.69 ns. On SKY130 0.94 pF
+is the fastest at 46.01 ns against 47.13 ns drawn (the "Size of Cs" tables of
+the generated notes, ``make sizing`` on 2026-12-21). Cs stays as drawn. Part
+three gives the noise of the drawn Cs (DR13).
 
 The stack
 ---------
@@ -731,10 +739,10 @@ VCMFB_REF replica and switch charge stay as part one counted them.
 Part one's reference had no positive margin before this step, and the sum
 leaves it -15.5 % on SKY130 and -13.7 % on IHP against 300 uA. The settling
 budget with the sized stack's drains (121 to 144 fF on each output) reads
-47.3 ns on SKY130 (ff_cold) and 44.8 ns on IHP (ss_cold), margins of -18.2 %
-and -12.0 %. The tail alone takes 248 to 271 uA at the highest-current corner.
+47.98 ns on SKY130 (ff_cold) and 45.20 ns on IHP (ss_cold), margins of -20.0 %
+and -13.0 % with part three's step (47.3 ns and 44.8 ns with the plan's). The tail alone takes 248 to 271 uA at the highest-current corner.
 Closing both rows needs the supply 47 uA (SKY130) and 41 uA (IHP) lower while
-the integrator settles 18 % and 12 % faster, and no single part holds that:
+the integrator settles 20 % and 13 % faster, and no single part holds that:
 the levers are removing the boosted switches' turn-off overlap (about three
 quarters of the 15 to 20 uA of switch charge), a VCMI replica and buffer of
 about 10 uA instead of 21, bias branches shared with the core, and a
@@ -750,5 +758,144 @@ the budget at ss_hot and 86.5 dB at tt, because the booster multiplies the
 cascode's gm ro whatever its length. The cascode-L-cut fault therefore cannot
 fail the gain row on IHP as planned, and that stands in
 ``plan:fault:cascode_l_cut``. With the tail at half its width, the operating
-point's tail and part one's budget settle in 91.5 ns on SKY130 and 107.1 ns on
+point's tail and part one's budget settle in 93.1 ns on SKY130 and 108.4 ns on
 IHP at ss_cold, well over 40 ns (DR6, DR15).
+
+The ideal loop
+--------------
+
+Part three runs the difference equations of section 2.5.4 of the reference
+thesis (``satin_loom/model``) with a1 = a2 = b1 = 1, b2 = 2 and the tri-level
+quantizer, thresholds at plus and minus Vref/2 and DAC levels of -Vref, 0 and
++Vref. Every run starts from discharged integrators and is driven by coherent
+sines, so no random draw enters. Before any figure of the loop is used,
+``make sizing`` computes two proofs again, and when either fails it prints the
+failure and nothing else.
+
+- The quantizer gain k = E[v^2] / E[v y2] for y2 uniform over plus and minus
+  1.5 Vref must be 1 within 1e-9. The quantizer's steps are found by bisection
+  of the quantizer function itself and the two integrals are taken piece by
+  piece, so k is exact to rounding (1 for Vref/2, 8/7 for Vref/4). The
+  least-squares slope, 8/9 for the right quantizer, is not used (DR26).
+- The identity v[n] - u[n-2] = q[n] - 2 q[n-1] + q[n-2] with q = v - k y2 must
+  hold to 1e-9 Vref in runs at -6 dBFS at the three tones. The in-band NTF is
+  then read from the same runs by a least-squares fit of the loop's own
+  second-order form (equation 2.35 of the thesis: v on its two past values, q
+  and its two past values, and u two samples back) and must stay within 0.1 dB
+  of (1 - z^-1)^2 at 64 frequencies up to fs / (2 OSR).
+
+The right loop reads k = 1 to all twelve printed digits, an identity residual
+of 4.4e-16 Vref and an NTF within 4.4e-9 dB. Thresholds at Vref/4 fail all
+three (k = 8/7, a residual of 0.5 Vref, 1.17 dB), and b2 = 1 fails the identity
+by 2 Vref. With k = 1 the NTF of b2 = 1 is (1 - z^-1)^2 / (1 - z^-1 + z^-2),
+only 0.084 dB off at the band edge, so the identity is the proof that catches
+it (``tests/test_model.py``).
+
+Vref
+----
+
+The loop is swept from -20 to 0 dBFS (full scale Vref) in 0.25 dB steps at
+bins 67, 331 and 853 of 65,536 samples (12.3, 60.6 and 156.2 kHz at 12 MHz),
+and each run gives its SQNR at OSR 32 under a Hann window and the peaks of
+both integrators. The SQNR peaks at 64.7, 63.7 and 65.0 dB for the three tones,
+which confirms DR9. The largest input in use is fixed at -3 dBFS. There the
+three tones' mean SQNR is 63.5 dB against its best of 64.0 dB at -3.5 dBFS, and
+``make sizing`` fails if it falls more than 1 dB under the best. Above it the
+SQNR no longer rises while the second integrator's peak grows fast (3.3 Vref at
+-2 dBFS), and at the thesis's -1.4 dBFS the 60.6 kHz tone has lost 5 dB. Up to
+-3 dBFS the first integrator peaks at 2.378 Vref and the second at 2.629 Vref,
+both at -3 dBFS on the 60.6 kHz tone. The plan's own run gave 2.36 and 2.58
+Vref there.
+
+Part two's headroom check shows the row's swing plus 10 % at every corner (its
+worst corner is ss_hot on both kits, 3.56 dB and 4.43 dB down at the ends), so
+the swing row sets the usable swing, 1.0 Vpp on SKY130 and 0.6 Vpp on IHP. With
+both integrators 10 % inside the half-swing, Vref may be 171.14 mV on SKY130
+and 102.69 mV on IHP. We take 171 mV and 102 mV (``VREF_V`` in
+``satin_loom/sizing/data.py``), near the plan's expectation of 0.15 V and
+0.09 V, and the settling budget's largest step is twice that. ``make sizing``
+fails when part three allows another Vref than the committed one, rounded down
+to 1 mV. At -10 dBFS the sweep's mean SQNR is 59.3 dB against 60.15 dB from
+equation 2.47 of the thesis (a uniform error of step Vref shaped by
+(1 - z^-1)^2), within the 1.5 dB that a factor of 2 would break.
+
+Noise
+-----
+
+Equation 5.3 of the thesis gives the in-band kT/C noise of the first
+integrator as 2 (1 + b1) kT / (Cs OSR). For the fully differential integrator
+with Cs = CF merged, two sides each sampling kT/Cs in both phases give the same
+4 kT / Cs against the differential signal. At 85 C and OSR 32 the drawn Cs
+leaves 29.5 to 30.4 uV rms in band at ss_hot and 33.5 to 33.6 uV at ff_hot.
+Each tone's SQNR is combined with the kT/C SNR at every amplitude up to the
+largest input, and the least over the tones is the peak SNDR.
+
+.. list-table:: Noise at 85 C, ``make sizing`` on 2026-12-21
+   :header-rows: 1
+
+   * - kit
+     - Vref (mV)
+     - kT/C SNR at -3 dBFS, ff_hot (dB)
+     - peak SNDR, ff_hot (dB)
+     - ideal SQNR (dB)
+   * - SKY130
+     - 171
+     - 68.1
+     - 62.1
+     - 63.7
+   * - IHP
+     - 102
+     - 63.7
+     - 60.4
+     - 63.7
+
+Both stay under the 66 dB stretch row, which is out of reach for this loop
+whatever Cs (DR9). The OTA's own noise, the switches' and the quantizer's are
+not included, so these are upper bounds.
+
+CMFB operating point
+--------------------
+
+VCMFB_REF at each corner is the load gate voltage that the ``stack`` bench's
+common-mode control finds at mid-swing, where each load carries half the tail
+(within 2 %, checked). Each Cc then holds VCM - VCMFB_REF in steady state. The
+load gates run from 0.463 V (ss_cold) to 1.034 V (ff_hot) on SKY130 and from
+0.581 V (ss_cold) to 0.963 V (ff_hot) on IHP.
+
+The linear range of the output common mode is how far it may move from VCM
+before an NMOS or PMOS cascode comes within 10 mV of its saturation voltage,
+taken from the same operating points and referred to VCM (the bench's
+common-mode control leaves the outputs 4 to 35 mV off it). It is -416 to
++337 mV at the tightest SKY130 corner (ss_hot) and -129 to +129 mV on IHP
+(ss_hot). A supplied VCMFB_REF off the load gates' own voltage moves the output
+common mode by the difference, so each corner allows a window of VCMFB_REF. On
+SKY130 one fixed VCMFB_REF from 0.530 to 0.922 V would serve every corner. On
+IHP the common window is 0.735 to 0.754 V, 19 mV wide, and one at the middle of
+the gates' range misses ss_hot and ss_cold by 144 and 191 mV against 129 and
+174 mV of range, so the bias generator's load replica must track the gates
+there.
+
+The refresh is counted cycle by cycle: phase 1 charges Cr to VCM - VCMFB_REF,
+phase 2 places it across Cc, and with Cc = Cr the error halves. The model holds
+because the control node carries only gates, so its charge is conserved, and
+it assumes the OTA's common-mode loop returns the control node to VCMFB_REF
+within phase 2, which was not simulated. Three starts are counted. From an
+uncharged start the output common mode begins at VCMFB_REF, inside the linear
+range at every corner but IHP ff_hot, where one cycle brings it in. A long
+power-down with the outputs clamped to the control node's rail leaves Cc empty
+too, but with the clocks running in power-down Cr was refreshed against
+VCMFB_REF at its off rail, and a release that begins with Cr across Cc throws
+the outputs out of the range for up to two cycles. DR16's unclamped case (Cc
+at -VDD) needs two to four cycles to the linear range and 13 to 17 to 0.1 %,
+against 10 from an uncharged start.
+
+The CMFB's share of the release budget, the later of the uncharged and clamped
+starts to the linear range, is two cycles (167 ns) at the worst corner on both
+kits (SKY130 tt, IHP ss_hot), and the generated notes give it per corner. The
+bias-generator issue adds it to the start-up and one phase of settling. To
+0.1 % of the uncharged start's error the refresh takes ten cycles (833 ns) from
+an uncharged start and up to 16 after a clamped power-down, which the release
+row could not afford, but the release bench compares increments of the
+differential output, which need the common mode in its linear range only. The
+CMFB switches' own charge, which moves these nodes without a DC path (DR25),
+belongs to the switch issue.

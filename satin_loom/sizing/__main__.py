@@ -1,4 +1,4 @@
-"""make sizing: the settling cross-check, the reference budget and the noise of one kit."""
+"""make sizing: the settling cross-check, the reference budget, the stack, Vref, the noise and the CMFB of one kit."""
 
 import argparse
 import datetime
@@ -8,41 +8,18 @@ from dataclasses import replace
 from pathlib import Path
 
 from ..kits import KitError, get_kit
-from . import SizingError, crosscheck, data, integrator, noise, reference, spec, stack
+from ..model import ProofError
+from . import SizingError, cmfb, crosscheck, data, integrator, reference, spec, stack, vref
 from .settling import requirement, settling_time, supply_limit_a
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# The noise figures: the sampling capacitor's kT/C at 85 C for a range of differential Vref
-# around the plan's expectation (part three fixes Vref), with a sine of Vref peak at the input
-# as in the plan's reading of equation 5.3. The ideal loop's peak SQNR is the plan's run; part
-# three recomputes it.
-NOISE_TEMP_C = 85
-OSR = 32
-VREF_RANGE_V = (0.08, 0.10, 0.12, 0.14, 0.16)
-IDEAL_SQNR_DB = (64, 65)
 FLOOR_TAIL_A = (50e-6, 1e-3)
 FLOOR_BISECTIONS = 20  # 1 nA on the tail
 PAIR_SCALES = (0.75, 1.5, 2.0, 3.0)  # the pair's width against the drawn one, for the floor study
 # Cs = Ci against the drawn value; 2.6 is about the 1.6 pF that would keep IHP's kT/C noise 6 dB
 # under the ideal loop's SQNR
 CS_SCALES = (0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.6)
-
-
-def noise_table(kit):
-    """kT/C noise of the drawn Cs at the corners at 85 C, for every Vref of the range."""
-    corners = spec.corners(kit)
-    rows = []
-    for corner, values in corners.items():
-        if values["temp"] != NOISE_TEMP_C:
-            continue
-        cs = data.GROUP_F[kit.name]["integrator"][values["process"]]
-        power = noise.in_band_power(cs, NOISE_TEMP_C, OSR)
-        rows.append({"corner": corner, "cs_f": cs, "noise_uv": power ** 0.5 * 1e6,
-                     "snr_db": {f"{vref:g}": noise.snr_db(vref, cs, NOISE_TEMP_C, OSR) for vref in VREF_RANGE_V}})
-    if not rows:
-        raise SizingError(f"{kit.name}: no corner at {NOISE_TEMP_C} C")
-    return rows
 
 
 def requirements(kit, tail_a):
@@ -108,6 +85,10 @@ class StackError(SizingError):
     """A check of the sized stack fails: headroom, swing-end gain, gain, budget agreement or booster loops."""
 
 
+class LoopError(SizingError):
+    """A check of part three fails: the largest input, the SQNR against the linear model or the committed Vref."""
+
+
 def size(kit, runs):
     itail = data.SETTLE_CHECK[kit.name]["itail"]
     check = crosscheck.compare(kit, runs, lambda corner: integrator.predict(kit, corner, itail))
@@ -140,13 +121,19 @@ def size(kit, runs):
         "requirement": requirements(kit, itail),
         "cs_study": {"candidate": studied, "rows": study},
         "reference": result,
-        "noise": {"temp_c": NOISE_TEMP_C, "osr": OSR, "ideal_sqnr_db": IDEAL_SQNR_DB, "rows": noise_table(kit)},
     }
 
 
 def size_stack(kit, sized, runs):
     """Part two on part one's result: the stack's devices, headroom, gain, poles, supply and faults."""
     sized["stack"] = stack.analyse(kit, sized, runs)
+    return sized
+
+
+def size_loop(kit, sized, runs, proved):
+    """Part three on parts one and two: Vref, the ideal SQNR and the noise, and the CMFB's operating point."""
+    sized["modulator"] = vref.analyse(kit, sized["stack"], proved)
+    sized["cmfb"] = cmfb.analyse(kit, stack.load_runs(kit, runs))
     return sized
 
 
@@ -167,10 +154,9 @@ def summary(sized):
                      f"uA at {least['highest']}, supply margin {least['margin']:.1%}")
     if "stack" in sized:
         lines += stack_summary(kit, sized["stack"])
-    for row in sized["noise"]["rows"]:
-        snr = ", ".join(f"{vref} V {value:.1f} dB" for vref, value in row["snr_db"].items())
-        lines.append(f"{kit} kT/C at {sized['noise']['temp_c']} C, {row['corner']}: Cs {row['cs_f'] * 1e12:.3f} pF, "
-                     f"{row['noise_uv']:.1f} uV in band, SNR {snr}")
+    if "modulator" in sized:
+        lines += loop_summary(kit, sized["modulator"])
+        lines += cmfb.report(kit, sized["cmfb"])
     return lines
 
 
@@ -207,6 +193,40 @@ def stack_summary(kit, part):
     return lines
 
 
+def loop_summary(kit, part):
+    proofs = part["proofs"]
+    lines = [f"{kit} ideal loop proofs: k = E[v^2] / E[v y2] = {proofs['quantizer_gain']:.12f}, identity residual "
+             f"{proofs['identity_residual']:.2g} Vref, in-band NTF within {proofs['ntf_error_db']:.2g} dB of "
+             f"(1 - z^-1)^2"]
+    swing, peaks = part["swing"], part["peaks"]
+    lines.append(f"{kit} swing: part two shows {swing['shown']['vpp']:.3f} Vpp ({swing['shown']['corner']}, "
+                 f"{swing['shown']['end_drop_db']:.2f} dB down at its ends), row {swing['row_vpp']:g} Vpp, used "
+                 f"{swing['used_vpp']:.3f} Vpp")
+    lines.append(f"{kit} peaks up to {part['largest_dbfs']:g} dBFS: y1 {peaks['y1']['vref']:.3f} Vref "
+                 f"({peaks['y1']['dbfs']:g} dBFS, bin {peaks['y1']['bin']}), y2 {peaks['y2']['vref']:.3f} Vref "
+                 f"({peaks['y2']['dbfs']:g} dBFS, bin {peaks['y2']['bin']}); Vref {part['vref_v'] * 1e3:.1f} mV "
+                 f"(allowed {part['allowed_v'] * 1e3:.2f} mV), peaks {part['peaks_v']['y1'] * 1e3:.1f} and "
+                 f"{part['peaks_v']['y2'] * 1e3:.1f} mV against {(1 - swing['inside']) * swing['used_vpp'] / 2 * 1e3:.1f} mV")
+    peak = ", ".join(f"bin {tone} {value:.1f} dB" for tone, value in part["sqnr_peak_db"].items())
+    at = ", ".join(f"{value:.1f}" for value in part["sqnr_at_largest_db"].values())
+    lines.append(f"{kit} ideal SQNR at OSR {part['sweep']['osr']}: peak {peak}; at {part['largest_dbfs']:g} dBFS {at} dB")
+    if part["sqnr_check"]:
+        check = part["sqnr_check"]
+        lines.append(f"{kit} SQNR at {check['dbfs']:g} dBFS: sweep {check['sweep_db']:.2f} dB, linear model "
+                     f"{check['linear_db']:.2f} dB")
+    noise_part = part["noise"]
+    for corner, row in noise_part["corners"].items():
+        lines.append(f"{kit} kT/C at {noise_part['temp_c']} C, {corner}: Cs {row['cs_f'] * 1e12:.3f} pF, "
+                     f"{row['noise_uv']:.1f} uV in band, SNR {row['snr_db']:.1f} dB at the largest input, peak SNDR "
+                     f"{row['sndr_db']:.1f} dB beside an ideal SQNR of {row['sqnr_db']:.1f} dB")
+    worst = noise_part["worst"]
+    lines.append(f"{kit} peak SNDR {worst['sndr_db']:.1f} dB at {worst['corner']} against the {noise_part['row_db']:g} dB "
+                 f"stretch row: {'met' if noise_part['met'] else 'unmet'}")
+    for failure in part["failures"]:
+        lines.append(f"{kit} FAILS: {failure}")
+    return lines
+
+
 def write_note(sized, path):
     from .note import render
 
@@ -219,16 +239,18 @@ def main(argv=None):
     parser.add_argument("--runs", required=True, help="folder of the signoff sim runs (build/<kit>/runs)")
     parser.add_argument("--json", help="default build/<kit>/sizing.json")
     parser.add_argument("--note", help="default doc/notes/sizing_<kit>.rst")
-    parser.add_argument("--parts", choices=("one", "both"), default="both",
-                        help="part one alone (the reference budget), or both parts (make sizing)")
+    parser.add_argument("--parts", choices=("one", "all"), default="all",
+                        help="part one alone (the reference budget), or parts one to three (make sizing)")
     args = parser.parse_args(argv)
     try:
         kit = get_kit(args.kit)
-        if args.parts == "both":
+        if args.parts == "all":
+            proved = vref.proofs()  # before anything else, which may not use the loop when they fail
             stack.load_runs(kit, Path(args.runs))  # before part one, which takes a minute
         sized = size(kit, Path(args.runs))
-        if args.parts == "both":
+        if args.parts == "all":
             sized = size_stack(kit, sized, Path(args.runs))
+            sized = size_loop(kit, sized, Path(args.runs), proved)
         out = Path(args.json or ROOT / "build" / kit.name / "sizing.json")
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(sized, indent=1) + "\n")
@@ -236,7 +258,12 @@ def main(argv=None):
         print("\n".join(summary(sized)))
         if "stack" in sized and sized["stack"]["failures"]:
             raise StackError(f"{kit.name}: {len(sized['stack']['failures'])} checks of the stack fail")
-    except (CrossCheckError, StackError) as error:
+        if "modulator" in sized and sized["modulator"]["failures"]:
+            raise LoopError(f"{kit.name}: {len(sized['loop']['failures'])} checks of part three fail")
+    except ProofError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    except (CrossCheckError, StackError, LoopError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     except (KitError, SizingError) as error:

@@ -10,9 +10,11 @@ ACCURACY = 1e-3  # settled to 0.1 % of the step
 LOAD_DIFF_F = 2e-12  # across the outputs
 SLEW_SHARE = 0.2  # share of phase 2 that the forward budget gives to slewing
 
-# Part three fixes Vref from the ideal loop. Until then the largest step is twice the plan's
-# expected differential Vref, 0.15 V on SKY130 and 0.09 V on IHP.
-STEP_V = {"sky130": 0.30, "sg13g2": 0.18}
+# Differential Vref, which sizing part three takes from the ideal loop and the swing, and the
+# largest step of the settling budget, twice Vref (make sizing on 2026-12-21; make sizing fails
+# when part three allows another Vref).
+VREF_V = {"sky130": 0.171, "sg13g2": 0.102}
+STEP_V = {kit: 2 * vref for kit, vref in VREF_V.items()}
 
 # EXTRACTED CAPACITOR ARRAYS
 # Group capacitance of cap_integrator (Cs = Ci) and cap_cmfb (Cc = Cr) by process, from the

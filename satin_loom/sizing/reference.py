@@ -867,7 +867,11 @@ def budget(kit, runs, predict, disagreement):
     chosen = next((entry["candidate"] for entry in candidates if entry["closes"]), None)
     closest = None
     if chosen is None:
-        closest = max(candidates, key=lambda entry: min(entry["margins"].values()))["candidate"]
+        # Least margins within the cross-check's disagreement of the best cannot be told apart,
+        # so the candidates' order decides among them.
+        best = max(min(entry["margins"].values()) for entry in candidates)
+        closest = next(entry["candidate"] for entry in candidates
+                       if min(entry["margins"].values()) >= best - disagreement)
     return {"kit": kit.name, "ratio": loaded["tt"]["bench"]["ratio"], "disagreement": disagreement,
             "limits": {"settling_s": settle_limit, "supply_a": supply_limit}, "runs": str(runs),
             "candidates": candidates, "chosen": chosen, "closest": closest}

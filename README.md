@@ -15,7 +15,7 @@ make check    # runs the unit tests, the sizing, both sign-off runs and the layo
 
 `make netlists` copies freshly rendered schematics into netlist/ and rendered bench decks into benches/, where they are committed and held to fresh renders by `[[rebuilt]]`. `make layout-checks` runs our own centroid and ring checks over every built cell of both kits (`make centroid-check` and `make ring-check` run one each), and doc/notes/layout_checks.rst gives their rules. `make bench` prints the wall time of the layout build and of each sign-off run, and `make characterise` prints the input pairs' gm, the mirrors' ratio error, output resistance and drain match, the capacitor arrays' group capacitances, ratios and plate parasitics, the switches' on-resistance over the signal range, the boosted switches' gate-source voltage, on-resistance, device voltages and boost loss, and the clock coupling of the bias lines at every corner, and the spread of the arrays' ratios over 40 mismatch samples.
 
-`make sizing` runs the sizing benches through `signoff sim` and writes build/<kit>/sizing.json and the generated notes doc/notes/sizing_sky130.rst and doc/notes/sizing_sg13g2.rst: the settling budget of the first integrator against a transient of it, the settling and supply margins of every candidate bias reference at every corner, and the sized OTA stack (its devices from the gm/Id tables, and from operating points and AC runs of the schematic core at every corner its headroom, gain, poles, booster loops and supply). It fails when the budget and the transient disagree by more than 5 %, or when a check of the stack fails (saturation margin, gain at the swing ends, gain against its row, gain budget against the AC run, booster loops). The OTA core is rendered from the sizing into netlist/<kit>/ota_core_<kit>.spice. `make tables` regenerates the committed gm/Id tables in satin_loom/sizing/tables/ from the kits' models. doc/notes/sizing.rst gives the method and the outcome.
+`make sizing` runs the sizing benches through `signoff sim` and writes build/<kit>/sizing.json and the generated notes doc/notes/sizing_sky130.rst and doc/notes/sizing_sg13g2.rst: the settling budget of the first integrator against a transient of it, the settling and supply margins of every candidate bias reference at every corner, the sized OTA stack (its devices from the gm/Id tables, and from operating points and AC runs of the schematic core at every corner its headroom, gain, poles, booster loops and supply), and part three: the two proofs of the ideal loop (its quantizer gain and its NTF), Vref from both integrators' peaks over an amplitude sweep at three tones, the kT/C noise and peak SNDR at that Vref, and the CMFB's VCMFB_REF, linear range and refresh cycles at every corner. It fails when the budget and the transient disagree by more than 5 %, when a check of the stack fails (saturation margin, gain at the swing ends, gain against its row, gain budget against the AC run, booster loops), when a proof of the ideal loop fails (then it prints that failure alone), or when a check of part three fails (the largest input in use, the SQNR against the linear model, the committed Vref). The OTA core is rendered from the sizing into netlist/<kit>/ota_core_<kit>.spice. `make tables` regenerates the committed gm/Id tables in satin_loom/sizing/tables/ from the kits' models. doc/notes/sizing.rst gives the method and the outcome.
 
 ## Tools
 
@@ -31,7 +31,8 @@ The project needs these tools on PATH: `signoff` (the sign-off command), Magic, 
 | satin_loom/layout | klayout.db templates, laygo2 grids built from the rule tables, the builder and the export of a laygo2 design to klayout.db |
 | satin_loom/primitives | ABBA input pair, cascode mirror, capacitor array, switches and transmission gate, boosted switch, shielded bias line and guard rings |
 | satin_loom/checks | centroid and ring checks, read from the written GDS |
-| satin_loom/sizing | gm/Id tables and their sweep, the integrator's settling budget and its cross-check, the budget of the bias references, kT/C noise |
+| satin_loom/sizing | gm/Id tables and their sweep, the integrator's settling budget and its cross-check, the budget of the bias references, the stack, Vref and kT/C noise, the CMFB's operating point |
+| satin_loom/model | the ideal loop's difference equations, its proofs, its SQNR and amplitude sweep |
 | satin_loom/netlist | Jinja2 schematic templates |
 | netlist/ | committed schematics, one folder per kit |
 | signoff/ | sign-off configurations, locked limits and the list of open items |
