@@ -6,7 +6,7 @@ KITS := sky130 sg13g2
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 JOBS ?= 8
 
-.PHONY: all layouts netlists check test signoff layout-checks centroid-check ring-check bench characterise tables sizing clean
+.PHONY: all layouts netlists check test signoff layout-checks centroid-check ring-check wide-check bench characterise tables sizing clean
 
 all: layouts
 
@@ -46,7 +46,17 @@ ring-check: layouts
 	  $(PY) -m satin_loom.checks ring --kit $$kit build/$$kit/gds/*.gds || status=1; \
 	done; exit $$status
 
-layout-checks: centroid-check ring-check
+# The kit's space rules beside wide metal (M1.e to M5.f) on IHP, with the values of the kit's own deck.
+# That deck, which signoff runs, finds none of them; on SKY130 signoff's two decks judge their own.
+WIDE_KITS := $(filter sg13g2,$(KITS))
+
+wide-check: layouts
+	for kit in $(filter-out $(WIDE_KITS),$(KITS)); do echo "wide  $$kit  not run here, signoff's decks judge its wide-line rules"; done
+	status=0; for kit in $(WIDE_KITS); do \
+	  $(PY) -m satin_loom.checks wide --kit $$kit build/$$kit/gds/*.gds || status=1; \
+	done; exit $$status
+
+layout-checks: centroid-check ring-check wide-check
 
 check: test sizing signoff layout-checks
 	@echo "Open items (signoff/pending):"

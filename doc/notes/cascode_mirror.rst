@@ -148,24 +148,25 @@ Signed-off cells
      - 16 : 16
      - 2
      - DABBAABBAD, DBAABBAABD
-     - 1141.7
+     - 1150.1
    * - mirror_bias_n_sg13g2
      - sg13_lv_nmos
      - 2 x 1
      - 4 : 16
      - 2
      - DBBABBD, DBBABBD
-     - 1018.5
+     - 1028.3
    * - mirror_small_p_sg13g2
      - sg13_lv_pmos, cascodes L = 0.5
      - 1 x 0.25
      - 2 : 4
      - 1
      - DBABD
-     - 181.8
+     - 183.7
 
-The areas are from ``make signoff`` on 2026-12-20, in which every cell passed
-drc, lvs and pex on its kit.
+The SKY130 areas are from ``make signoff`` on 2026-12-20 and the IHP areas
+from ``signoff run`` with ``--only drc,lvs,pex`` on 2026-12-24. Every cell
+passed drc, lvs and pex in its run.
 
 Size of the OTA loads
 ---------------------
@@ -312,8 +313,8 @@ mirrors and 5 uA for the small PMOS mirrors, kept beside the cell list in
 ``satin_loom/cells.py``. The bench prints the error of I(DB) against ratio
 times the reference, the output resistance at DB from a step of plus and minus
 10 mV, and V(XB) - V(XA). No sign-off row uses the bench, so ``signoff run``
-does not run it. The figures below are from ``make characterise`` on
-2026-12-20.
+does not run it. The SKY130 figures below are from ``make characterise`` on
+2026-12-20 and the IHP figures from ``make characterise`` on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -391,9 +392,9 @@ does not run it. The figures below are from ``make characterise`` on
    * - mirror_load_sg13g2
      - ratio error (%)
      - 0.109
-     - -0.025
+     - -0.026
      - -0.062
-     - 0.388
+     - 0.387
      - 0.201
    * - mirror_load_sg13g2
      - output resistance (Mohm)
@@ -433,9 +434,9 @@ does not run it. The figures below are from ``make characterise`` on
    * - mirror_small_p_sg13g2
      - ratio error (%)
      - 0.179
-     - 0.036
+     - 0.035
      - -0.060
-     - 0.600
+     - 0.599
      - 0.274
    * - mirror_small_p_sg13g2
      - output resistance (Mohm)
@@ -480,9 +481,10 @@ the cells, and reads back +5 %, -2 % and 0 %, 2 and 25 Mohm, and +3 mV and
 Wiring after extraction
 -----------------------
 
-The extracted wiring capacitances (``make signoff`` on 2026-12-20,
-build/signoff/ota_<kit>/netlists) of the two load mirrors are balanced between
-the two sides.
+The extracted wiring capacitances of the two load mirrors
+(build/signoff/ota_<kit>/netlists) are balanced between the two sides. The
+SKY130 figures are from ``make signoff`` on 2026-12-20 and the IHP figures from
+``signoff run`` with ``--only drc,lvs,pex`` on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -495,28 +497,28 @@ the two sides.
    * - DA, DB, all couplings
      - 27.48 fF
      - 27.50 fF
-     - 41.38 fF
-     - 41.41 fF
+     - 38.15 fF
+     - 38.18 fF
    * - XA, XB, all couplings
      - 26.17 fF
      - 26.19 fF
-     - 32.38 fF
-     - 32.41 fF
+     - 30.77 fF
+     - 30.80 fF
    * - drain to body
      - 2.53 fF
      - 2.53 fF
-     - 3.51 fF
-     - 3.51 fF
+     - 3.56 fF
+     - 3.56 fF
    * - drain to own X
      - 12.15 fF
      - 12.17 fF
-     - 18.97 fF
-     - 19.00 fF
+     - 17.31 fF
+     - 17.33 fF
    * - drain to the other X
      - 0.75 fF
      - 0.75 fF
-     - 0.78 fF
-     - 0.78 fF
+     - 0.79 fF
+     - 0.79 fF
 
 A one-tier 1:1 mirror cannot be balanced this way. Its row ends always hold the
 same group, whose drain columns face the dummies. A first draw of the SKY130

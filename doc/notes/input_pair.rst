@@ -139,8 +139,8 @@ supply margin of -14.8 % to -10.1 % and -11.1 %, so it still does not close.
 The settling budget's cross-check against its transient reads -2.3 % at tt and
 -2.2 % at ss_hot with the wider pair, inside its 5 % bound. These figures are
 for a step of 0.18 V. With the step of 0.204 V that sizing part three fixes the
-bound reads 334.1 uA, the candidate -11.1 % and -11.1 %, and the cross-check
--2.1 % at both corners (``make sizing`` on 2026-12-21).
+bound reads 333.6 uA, the candidate -11.1 % and -11.1 %, and the cross-check
+-1.9 % at both corners (``make sizing`` on 2026-12-24).
 
 Characterisation after extraction
 ---------------------------------
@@ -151,9 +151,8 @@ at VCMI (0.8 V on SKY130, 0.55 V on IHP) with a differential step of 2 mV, the
 drains are held 0.3 V (SKY130) or 0.2 V (IHP) above VCMI, and an ideal 230 uA
 tail feeds the common source. The body is at ground, so the body effect is
 included. No sign-off row uses the bench, so ``signoff run`` does not run it.
-The SKY130 figures below are from ``make characterise`` on 2026-12-20. The IHP
-figures are of the 120 um pair, from ``signoff sim signoff/ota_sg13g2.toml pair
---corner C`` at each corner on 2026-12-21.
+The SKY130 figures below are from ``make characterise`` on 2026-12-20 and the
+IHP figures, of the 120 um pair, from ``make characterise`` on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -282,8 +281,8 @@ lower stack reach below the ring's implant, so the input pairs grew by
 1.52 um2 on SKY130 and 0.52 um2 on the 60 um IHP pair.
 
 The 120 um IHP pair, with four groups a row (ABBA BAAB ABBA BAAB), reads as
-follows (``signoff run`` with ``--only drc,lvs,pex`` on 2026-12-21). Its gates
-stay balanced to the netlist's last digit (10.0898 fF each to B), and its two
+follows (``signoff run`` with ``--only drc,lvs,pex`` on 2026-12-24). Its gates
+stay balanced to the netlist's last digit (10.1222 fF each to B), and its two
 drains differ by 0.0002 fF to B.
 
 .. list-table::
@@ -292,15 +291,15 @@ drains differ by 0.0002 fF to B.
    * - input pair
      - IHP 120 um
    * - GA to B, GB to B
-     - 10.09 fF
+     - 10.12 fF
    * - GA to GB
-     - 12.00 fF
+     - 10.61 fF
    * - DA to S, DB to S
-     - 22.08 fF
+     - 21.44 fF
    * - DA to B, DB to B
-     - 0.85 fF
+     - 0.86 fF
    * - area
-     - 473.43 um2
+     - 476.71 um2
 
 The smaller pairs cannot be balanced this way. A row of four units has a
 common centroid only as ABBA or BAAB, so both of its ends hold the same device,
@@ -308,7 +307,8 @@ and the shared drain buses need the same letters in both rows. With 8 fingers
 in two rows all four row ends are then A, next to the dummies or, in
 pair_least_p_sg13g2, next to the ring. One row has no half-turn symmetry at
 all, because the drain and gate buses lie on one side of the row, and its
-drains differ as well. The figures of these cells after the change follow.
+drains differ as well. The figures of these cells after the change follow, the
+IHP rows from ``signoff run`` with ``--only drc,lvs,pex`` on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -331,20 +331,20 @@ drains differ as well. The figures of these cells after the change follow.
      - 0.26 fF
    * - pair_small_p_sg13g2
      - 2, 8
-     - 3.01 fF
-     - 2.79 fF
-     - 4.03 fF
-     - 4.03 fF
+     - 3.03 fF
+     - 2.81 fF
+     - 3.81 fF
+     - 3.81 fF
      - 0.28 fF
      - 0.28 fF
    * - pair_least_p_sg13g2
      - 2, 8, no dummies
-     - 1.94 fF
-     - 1.87 fF
-     - 3.37 fF
-     - 3.37 fF
-     - 0.18 fF
-     - 0.18 fF
+     - 1.96 fF
+     - 1.89 fF
+     - 3.27 fF
+     - 3.27 fF
+     - 0.19 fF
+     - 0.19 fF
    * - pair_small_n_sky130
      - 1, 4
      - 0.84 fF
@@ -373,17 +373,17 @@ drains differ as well. The figures of these cells after the change follow.
      - 1, 4
      - 0.64 fF
      - 0.89 fF
-     - 2.44 fF
-     - 2.78 fF
-     - 0.21 fF
-     - 0.66 fF
+     - 2.24 fF
+     - 2.60 fF
+     - 0.22 fF
+     - 0.67 fF
    * - pair_wide_p_sg13g2
      - 1, 4
      - 1.45 fF
      - 1.67 fF
-     - 4.42 fF
-     - 4.14 fF
+     - 3.97 fF
+     - 3.68 fF
      - 0.40 fF
-     - 0.81 fF
+     - 0.82 fF
 
 Their areas did not change.

@@ -1,15 +1,19 @@
 Layout checks
 =============
 
-Two layout checks are our own, because ``signoff`` does not make them. Both
-read the written GDS with klayout.db and take nothing from the generators'
-bookkeeping. ``make layout-checks`` runs both over every built cell of both
-kits, and ``make check`` includes it.
+Three layout checks are our own. ``signoff`` makes neither the centroid check
+nor the ring check, and the kit's deck that it runs on IHP finds none of the
+space rules beside wide metal that the third check judges. All three read the
+written GDS with klayout.db and take nothing from the generators' bookkeeping.
+``make layout-checks`` runs the centroid and ring checks over every built cell
+of both kits and the wide-line check over every built cell of IHP, and
+``make check`` includes it.
 
 .. code-block:: text
 
    python -m satin_loom.checks centroid --kit sky130 build/sky130/gds/*.gds
    python -m satin_loom.checks ring --kit sg13g2 build/sg13g2/gds/*.gds
+   python -m satin_loom.checks wide --kit sg13g2 build/sg13g2/gds/*.gds
 
 Each prints one line per cell and exits with 0 when every cell passes, 1 when
 a cell fails and 2 when an input cannot be checked. A missing file, a file that
@@ -43,12 +47,12 @@ from the labelled net of the plate that changes from unit to unit. A unit with a
 plate on the shield net B is a dummy. Every site of the array's bounding grid,
 whose pitch is measured in x and y, must hold a unit, every pair of groups must
 have centroids strictly less than one step apart, and the centroid of all units
-must lie within the same bound of every group's centroid. No array is built
-yet, so this part runs only on the test arrays of ``tests/cases``. They hold two
-and four groups in a full ring of dummies, and cases with a dropped corner
-dummy, a dropped edge dummy and groups off centre.
+must lie within the same bound of every group's centroid. The tests also run
+it on the arrays of ``tests/cases``, which hold two and four groups in a full
+ring of dummies, and cases with a dropped corner dummy, a dropped edge dummy
+and groups off centre.
 
-Results of ``make layout-checks`` on 2026-12-20, and for the 120 um pair_input_sg13g2 of sizing part two the same check on 2026-12-21:
+Results of ``make layout-checks`` on 2026-12-20, for the 120 um pair_input_sg13g2 of sizing part two the same check on 2026-12-21, and for the arrays ``make centroid-check`` on 2026-12-24:
 
 .. list-table::
    :header-rows: 1
@@ -86,6 +90,18 @@ Results of ``make layout-checks`` on 2026-12-20, and for the 120 um pair_input_s
    * - mirror_bias_n_sg13g2
      - 0
      - 4.140 um
+   * - cap_integrator_sky130
+     - 0
+     - 10.000 um
+   * - cap_cmfb_sky130
+     - 0
+     - 8.400 um
+   * - cap_integrator_sg13g2
+     - 0
+     - 11.800 um
+   * - cap_cmfb_sg13g2
+     - 0
+     - 9.900 um
 
 The tests compare the check with a calculation from the finger pitch of
 ``mos_geometry``. A pair unit is two finger pitches wide, so ABBA must read 0
@@ -130,3 +146,77 @@ The fault ``ring_segment_cut`` stands in both sign-off configurations. Its patch
 every ring the ring generator draws, the build remakes the layouts, and the
 command ``make ring-check`` must print ``ring not closed``. Both ``signoff run``
 on 2026-12-20 caught it on every pair and mirror of their kit.
+
+Wide-line check
+---------------
+
+IHP asks more space beside a wide metal line over a long parallel run. The
+values below are those of the kit's deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - metal
+     - least space
+     - beside a line wider than
+     - over a run longer than
+   * - M1.e
+     - Metal1
+     - 0.22 um
+     - 0.30 um
+     - 1.0 um
+   * - M2.e to M5.e
+     - Metal2 to Metal5
+     - 0.24 um
+     - 0.39 um
+     - 1.0 um
+   * - M1.f to M5.f
+     - Metal1 to Metal5
+     - 0.60 um
+     - 10.0 um
+     - 10.0 um
+
+The kit's KLayout deck, which ``signoff`` runs, measures each of these rules as
+a separation between the metal and its own wide part. The two share their edges,
+which shield each other, so the deck reports nothing. We ran the kit's
+``run_drc.py`` on boosted_cmfb_sg13g2 as built at commit 8fb5403, and it gave 0
+for M2.e where 0.72 um buses ran 3 um side by side 0.21 um apart. KLayout's own
+separation check between the same two layers with shielding off found the same
+16 places that this check finds. ``satin_loom/checks/wide_space.py`` therefore
+stands in for the deck on these rules.
+
+The check reads the values from the kit's own rule file
+(``sg13g2_tech_default.json`` under ``$PDK_ROOT``), not from our rule table,
+and a test holds the table's ``met<n>_space_wide`` and plate entries to that
+file. For each rule it opens the merged metal by half the rule's width, which
+keeps what is wider, finds every space under the rule's value whose facing
+edges project onto each other over more than the run, and keeps those where one
+edge lies on the outline of the wide part over more than the run. Notches of one
+polygon count as spaces. It prints one line per cell, with each failing rule's
+count, least space and first three places (centres of the facing edges, in the
+cell's um), and exits like the other two checks. A missing or unreadable rule
+file, an unset ``$PDK_ROOT``, a cell without metal and a metal edge off the axes
+also give 2.
+
+``make wide-check`` runs it on IHP only. On SKY130 the wide-line rules
+(m1.3ab, m2.3ab, m3.3cd, m4.5ab, beside lines wider than 3 um) stand in both of
+``signoff``'s decks, Magic's as ``widespacing`` rules and the KLayout deck's as
+checks on the edges of the wide part, which share no edge with what they are
+measured against, and the check refuses that kit. The generators take the
+space between buses from ``Kit.space``, which applies these rules to a line of a
+given width. On IHP the Metal2 buses are 0.72 um wide, the height of a via pad
+grown to the area rule M2.d, so they stand 0.24 um apart. Every cell of IHP
+passes (``make layout-checks`` on 2026-12-24).
+
+The check measures the longest single stretch of a wide outline that faces the
+other edge. A wide part that faces a line over several stretches, each within
+the run, is not summed. It does not judge TopMetal2 (TM2.bR), which no generator
+draws.
+
+The fault ``bus_space_narrow`` stands in the IHP configuration only. Its patch
+``tests/faults/bus_space_narrow.patch`` spaces the input pairs' buses at M2.b
+alone, and ``make wide-check`` must print ``FAIL  M2.e``. ``signoff run
+signoff/ota_sg13g2.toml --only faults`` on 2026-12-24 caught it. SKY130's buses
+lie far under the 3 um at which its own wide-line rules begin, so the patch
+changes nothing there.

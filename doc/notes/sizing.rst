@@ -247,9 +247,10 @@ the budget 35.19 ns and 39.86 ns, -2.3 % and -2.2 % (``make sizing`` on
 the 5 % bound. Until part three fixed Vref the step was twice the plan's
 expected Vref, 0.30 V on SKY130 and 0.18 V on IHP. With part three's step,
 13 % larger on both kits, the transient reads 38.59 ns and 43.34 ns on SKY130
-and 36.12 ns and 40.88 ns on IHP at tt and ss_hot, and the budget disagrees by
-+0.4 % and +0.8 % on SKY130 and by -2.1 % at both corners on IHP (``make
-sizing`` on 2026-12-21). The candidates must now clear 0.84 % and 2.1 %.
+and 36.05 ns and 40.83 ns on IHP at tt and ss_hot, and the budget disagrees by
++0.4 % and +0.8 % on SKY130 (``make sizing`` on 2026-12-21) and by -1.9 % at
+both corners on IHP (``make sizing`` on 2026-12-24). The candidates must now
+clear 0.84 % and 1.9 %.
 
 Candidate references
 --------------------
@@ -395,9 +396,9 @@ draws 329.6 uA at ff_hot on SKY130 (326.8 uA with the step of 0.30 V) and, with 
 IHP with the same estimates. Widening the input pair helped IHP up to about
 twice its width (328.0 uA from the tables) and does not help SKY130, whose drawn
 80 um is near its best, so part two took 120 um on IHP. With the extracted
-120 um pair and part three's step the bound reads 334.1 uA, a little over the
-tables' estimate, because the cross-check disagrees by 2.1 % and every
-candidate must clear that margin. So the conflict is not in the reference. At 85 C the pair's gm/Id falls to about 17.5,
+120 um pair and part three's step the bound reads 333.6 uA (``make sizing`` on
+2026-12-24), a little over the tables' estimate, because the cross-check
+disagrees by 1.9 % and every candidate must clear that margin. So the conflict is not in the reference. At 85 C the pair's gm/Id falls to about 17.5,
 and the settling row then asks for about 255 uA of tail on both kits into a
 load of about 5 pF a side, before 74 uA (SKY130) and 91 uA (IHP) of bias
 branches and estimates.

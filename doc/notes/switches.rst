@@ -72,10 +72,11 @@ The generator refuses anything else with an error that names the parameter,
 and writes no file. The integrator's NMOS switch is 8 fingers of 1 um at the
 least length on SKY130 and 12 on IHP, which hold 200 ohm at both slow corners
 up to about 0.2 V and 0.25 V (near ground ss_hot is the worse; ``make
-characterise`` on 2026-12-20), the range that an input common mode near ground
-and the references need. The CMFB's transmission gate on SKY130 takes lvt devices at
-L = 0.35 um, the shortest pfet_01v8_lvt that has a model, with a PMOS twice as
-wide as the NMOS, because at mid-supply only the PMOS conducts at ss_cold.
+characterise`` on 2026-12-20 for SKY130 and on 2026-12-24 for IHP), the range
+that an input common mode near ground and the references need. The CMFB's
+transmission gate on SKY130 takes lvt devices at L = 0.35 um, the shortest
+pfet_01v8_lvt that has a model, with a PMOS twice as wide as the NMOS, because
+at mid-supply only the PMOS conducts at ss_cold.
 
 Clock-boosted switch
 --------------------
@@ -173,20 +174,23 @@ count, a side outside the MIM limits, and a boost capacitor so small that an
 estimate from the drawn areas (gate capacitance fitted to the kit's models,
 junctions and a wiring allowance) puts Cb / (Cb + Cp) under 0.8, that is the
 gate-source voltage more than 20 % under VDD. The wiring allowance (15 fF on
-SKY130, 22 fF on IHP) is the least that the extracted cells carry on G beyond
-their gates and junctions, and with it the estimate of Cb / (Cb + Cp) lies
-within 0.0002 to 0.024 above the extracted cells' figure at tt. With the first
-allowance of 5 fF it read Cp 36 to 54 % low. Both comparisons take Cb and Cp
-from ``make characterise`` on 2026-12-20.
+SKY130, 20 fF on IHP) is the least that the extracted cells of each kit carry
+on G beyond their gates and junctions at tt. With it the estimate of
+Cb / (Cb + Cp) lies 0.0002 to 0.024 above the extracted cells' figure at tt on
+both kits. An allowance of 5 fF would read Cp 36 to 38 % low on SKY130 and 48
+to 53 % low on IHP. The SKY130 comparison takes
+Cb and Cp from ``make characterise`` on 2026-12-20, and the IHP comparison
+from ``make characterise`` on 2026-12-24.
 
 The integrator's switch has an MS of 6 fingers of 2.5 um at the least length
 and a 14 um (SKY130) or 18 um (IHP) boost capacitor. After extraction it holds
 Ron at VCMI near 120 ohm at the slow corners and the boost loss at 13 % of VDD
-at worst (``make characterise`` on 2026-12-20, tables below). A first size
-with 4 fingers and 12 and 16 um capacitors read 190 ohm (SKY130, ss_hot) and
-198 ohm (IHP, ss_cold) at VCMI in an earlier ``make characterise`` the same
-day, too close to the 200 ohm aim. MB outdrives MA and MD is long, so at turn-off N falls and
-takes G down before X does, which keeps MC within the supply at high inputs.
+at worst (``make characterise`` on 2026-12-20 for SKY130 and on 2026-12-24
+for IHP, tables below). A first size with 4 fingers and 12 and 16 um
+capacitors read 190 ohm (SKY130, ss_hot) and 198 ohm (IHP, ss_cold) at VCMI in
+an earlier ``make characterise`` on 2026-12-20, too close to the 200 ohm aim.
+MB outdrives MA and MD is long, so at turn-off N falls and takes G down before
+X does, which keeps MC within the supply at high inputs.
 The second size, with an MS of 2 fingers of 1 um and a smaller capacitor, is
 the CMFB's switch on IHP, where no transmission gate conducts at mid-supply at
 ss_cold.
@@ -196,7 +200,7 @@ Signed-off cells
 
 Every cell below passes drc, lvs and pex in both ``signoff run``\ s with
 parasitics "c" and the ring check (``signoff run --only drc,lvs,pex`` on
-2026-12-20, which gave the areas).
+2026-12-20 for SKY130 and on 2026-12-24 for IHP, which gave the areas).
 
 .. list-table::
    :header-rows: 1
@@ -230,28 +234,28 @@ parasitics "c" and the ring check (``signoff run --only drc,lvs,pex`` on
      - 1668 um2
    * - switch_n_integrator_sg13g2
      - sg13_lv_nmos 1 x 0.13 x 12
-     - 69.5 um2
+     - 69.9 um2
    * - switch_n_small_sg13g2
      - sg13_lv_nmos 0.3 x 0.13 x 2
      - 33.2 um2
    * - switch_p_pullup_sg13g2
      - sg13_lv_pmos 0.3 x 0.13 x 2
-     - 34.4 um2
+     - 34.6 um2
    * - switch_p_wide_sg13g2
      - sg13_lv_pmos 2 x 0.13 x 8
-     - 67.4 um2
+     - 67.6 um2
    * - tgate_wide_sg13g2
      - sg13_lv_nmos 1 x 0.13 x 4, sg13_lv_pmos 2 x 0.13 x 4
-     - 117.0 um2
+     - 117.5 um2
    * - tgate_small_sg13g2
      - sg13_lv_nmos 0.3 x 0.13 x 2, sg13_lv_pmos 0.6 x 0.13 x 2
-     - 86.9 um2
+     - 87.3 um2
    * - boosted_integrator_sg13g2
      - MS 2.5 x 0.13 x 6, Cb 18 um
-     - 3225 um2
+     - 3241 um2
    * - boosted_cmfb_sg13g2
      - MS 1 x 0.13 x 2, Cb 12 um
-     - 2404 um2
+     - 2417 um2
 
 The other devices of both boosted cells are MA 1 x 2, ME 1 x 2, MB 2 x 4,
 MK least x 0.5 um x 2, MH least x 2, MC 1 x 2, MD least x 0.5 um x 2, MI
@@ -266,9 +270,10 @@ Characterisation after extraction
 ``make characterise`` runs the ``switch`` and ``boosted`` benches with
 ``signoff sim`` at every corner on the extracted cells, through ``python -m
 satin_loom.characterise``, which reads the figures from the run logs. No
-sign-off row uses them. Every figure below is from ``make characterise`` on
-2026-12-20. The cells are extracted with parasitics "c", so wiring adds
-capacitance but no resistance.
+sign-off row uses them. The SKY130 figures below are from ``make characterise``
+on 2026-12-20 and the IHP figures from ``make characterise`` on 2026-12-24. The
+cells are extracted with parasitics "c", so wiring adds capacitance but no
+resistance.
 
 On-resistance of the plain switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -528,81 +533,81 @@ given below at A = VSS, VCMI and VDD.
      - loss, predicted (mV)
      - ratio
    * - boosted_integrator_sg13g2, tt
-     - 1.060 / 0.970 / 0.913
-     - 76
-     - 114 (1.20 V)
-     - 489, 57.4
-     - 140, 126
-     - 1.112
+     - 1.066 / 0.980 / 0.924
+     - 74
+     - 109 (1.20 V)
+     - 489, 55.1
+     - 134, 122
+     - 1.101
    * - boosted_integrator_sg13g2, ss_hot
-     - 0.966 / 0.879 / 0.835
-     - 121
-     - 183 (1.08 V)
-     - 538, 56.4
-     - 114, 103
-     - 1.108
+     - 0.972 / 0.889 / 0.846
+     - 117
+     - 173 (1.08 V)
+     - 538, 54.2
+     - 108, 99
+     - 1.094
    * - boosted_integrator_sg13g2, ss_cold
-     - 0.963 / 0.884 / 0.842
-     - 121
-     - 200 (1.08 V)
-     - 537, 56.8
-     - 117, 103
-     - 1.131
+     - 0.969 / 0.893 / 0.853
+     - 115
+     - 187 (1.08 V)
+     - 537, 54.5
+     - 111, 100
+     - 1.115
    * - boosted_integrator_sg13g2, ff_hot
-     - 1.165 / 1.052 / 0.973
-     - 64
-     - 87 (1.32 V)
-     - 440, 58.1
-     - 155, 154
-     - 1.007
+     - 1.171 / 1.066 / 0.991
+     - 62
+     - 84 (1.32 V)
+     - 440, 55.9
+     - 149, 149
+     - 1.004
    * - boosted_integrator_sg13g2, ff_cold
-     - 1.144 / 1.051 / 0.975
-     - 56
-     - 83 (1.32 V)
-     - 440, 58.4
-     - 176, 155
-     - 1.137
+     - 1.151 / 1.064 / 0.992
+     - 54
+     - 79 (1.32 V)
+     - 440, 56.2
+     - 169, 149
+     - 1.131
    * - boosted_cmfb_sg13g2, tt
-     - 1.008 / 0.872 / 0.793
-     - 874
-     - 1764 (1.20 V)
-     - 218, 34.5
-     - 192, 164
-     - 1.175
+     - 1.013 / 0.884 / 0.807
+     - 836
+     - 1617 (1.20 V)
+     - 218, 32.6
+     - 187, 156
+     - 1.198
    * - boosted_cmfb_sg13g2, ss_hot
-     - 0.921 / 0.787 / 0.725
-     - 1583
-     - 3450 (1.08 V)
-     - 240, 34.3
-     - 159, 135
+     - 0.929 / 0.802 / 0.743
+     - 1460
+     - 2967 (1.08 V)
+     - 240, 32.4
+     - 151, 129
      - 1.177
    * - boosted_cmfb_sg13g2, ss_cold
-     - 0.915 / 0.794 / 0.736
-     - 1780
-     - 4670 (1.08 V)
-     - 239, 34.3
-     - 165, 135
-     - 1.219
+     - 0.924 / 0.810 / 0.754
+     - 1605
+     - 3823 (1.08 V)
+     - 239, 32.4
+     - 156, 129
+     - 1.208
    * - boosted_cmfb_sg13g2, ff_hot
-     - 1.158 / 0.957 / 0.849
-     - 616
-     - 1049 (1.32 V)
-     - 196, 34.7
-     - 162, 198
-     - 0.817
+     - 1.161 / 0.974 / 0.871
+     - 594
+     - 973 (1.32 V)
+     - 196, 32.8
+     - 159, 189
+     - 0.844
    * - boosted_cmfb_sg13g2, ff_cold
-     - 1.086 / 0.948 / 0.845
-     - 583
-     - 1152 (1.32 V)
-     - 196, 34.7
-     - 234, 198
-     - 1.180
+     - 1.096 / 0.970 / 0.873
+     - 550
+     - 1017 (1.32 V)
+     - 196, 32.8
+     - 224, 189
+     - 1.186
 
-Ron at VCMI stays at or under 121 ohm for the integrator's switch at every
+Ron at VCMI stays at or under 118 ohm for the integrator's switch at every
 corner on both kits. The gate settles to within 1 % of its final Vgs in 1.4 ns
 or less at every corner. The boost loss is the VDD - Vgs at A = VSS. The
-integrator's switch loses at most 12.0 % of VDD (SKY130) and 13.3 % (IHP), at
-ff_cold, and the CMFB's size 16.4 % and 17.7 %.
+integrator's switch loses at most 12.0 % of VDD (SKY130) and 12.8 % (IHP), at
+ff_cold, and the CMFB's size 16.4 % and 17.0 %.
 
 Device voltages against the rating
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -625,52 +630,52 @@ integrator's cells.
      - 1.362, 1.363, 0.001
    * - MA
      - 2.023, 2.034, 1.980
-     - 1.362, 1.302, 1.320
+     - 1.362, 1.313, 1.320
    * - ME
      - 1.980, 2.047, 1.980
-     - 1.320, 1.366, 1.320
+     - 1.320, 1.370, 1.320
    * - MB
      - 2.017, 2.019, 1.995
-     - 1.339, 1.366, 1.321
+     - 1.337, 1.361, 1.322
    * - MK
      - 2.047, 1.990, 2.000
-     - 1.366, 1.325, 1.324
+     - 1.370, 1.325, 1.324
    * - MH
      - 2.034, 1.993, 2.000
-     - 1.302, 1.321, 1.324
+     - 1.313, 1.321, 1.324
    * - MC
      - 2.031, 2.031, 1.498
-     - 1.366, 1.366, 0.976
+     - 1.366, 1.366, 0.993
    * - MD
      - 2.017, 2.017, 2.064
-     - 1.339, 1.370, 1.384
+     - 1.337, 1.365, 1.380
    * - MI
      - 1.980, 1.981, 2.017
-     - 1.320, 1.322, 1.339
+     - 1.320, 1.321, 1.337
    * - PI
      - 1.980, 1.981, 2.022
-     - 1.320, 1.322, 1.371
+     - 1.320, 1.321, 1.366
    * - PH
      - 1.980, 1.990, 1.990
-     - 1.320, 1.325, 1.329
+     - 1.320, 1.325, 1.328
    * - PX
      - 2.022, 2.017, 2.031
-     - 1.371, 1.370, 1.366
+     - 1.366, 1.365, 1.366
    * - PC
      - 2.031, 2.058, 1.511
-     - 1.366, 1.382, 0.977
+     - 1.366, 1.382, 0.993
    * - PG
      - 1.752, 1.993, 2.058
-     - 1.149, 1.321, 1.382
+     - 1.156, 1.321, 1.382
 
 No device carries the boosted gate voltage across its oxide. The largest
-values exceed the rating by up to 4.2 % (2.064 V, SKY130) and 4.8 % (1.384 V,
+values exceed the rating by up to 4.2 % (2.064 V, SKY130) and 4.7 % (1.382 V,
 IHP). The two we traced come from kicks on internal nodes at a clock edge: in
 the SKY130 integrator cell with A at 0.99 V, X peaks at 2.064 V at 125.7 ns and
 CKB dips to -0.042 V at 125.5 ns, on CK's falling edge, while X reads 1.980 V
 at 120 ns (the bench's ff_cold deck run again on the extracted netlist with
 these measurements added). The others were not traced. At ff_hot
-the largest is 2.075 V on SKY130 and 1.391 V on IHP. A first layout without ME
+the largest is 2.075 V on SKY130 and 1.382 V on IHP. A first layout without ME
 and with a narrow PX let N fall about 0.2 V below ground at every turn-on,
 while MB had let go and G was not yet high enough for MA, and MK then saw
 2.19 V (SKY130) and 1.42 V (IHP).
@@ -703,7 +708,7 @@ Boost loss against charge sharing (DR23)
   capacitance, the switch's own gate included, without the parasitics of P,
   which store charge as Cb does. Cb is the kit's MIM device alone at the
   cell's side. The predicted loss is VDD Cp / (Cb + Cp). Measured over predicted
-  lies between 0.779 and 1.219 at every corner on both kits, and
+  lies between 0.779 and 1.208 at every corner on both kits, and
   ``tests/test_switch_figures.py`` holds both cells of each kit to 0.7 to 1.4
   at ff_cold. ``tests/test_boosted_bench.py`` shows, on schematic runs, that a
   boost capacitor drawn at half or twice its area reads outside that band.

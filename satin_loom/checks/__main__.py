@@ -1,11 +1,11 @@
-"""Run one layout check over GDS files: python -m satin_loom.checks {centroid,ring} --kit KIT FILE ..."""
+"""Run one layout check over GDS files: python -m satin_loom.checks {centroid,ring,wide} --kit KIT FILE ..."""
 
 import argparse
 import sys
 
-from . import centroid, ring
+from . import centroid, ring, wide_space
 
-CHECKS = {"centroid": centroid.run, "ring": ring.run}
+CHECKS = {"centroid": centroid.run, "ring": ring.run, "wide": wide_space.run}
 
 
 def main(argv=None):

@@ -60,6 +60,14 @@ class Kit:
         """Least drawn width with a model that the kit's rules allow outside standard cells."""
         return max(self._table("MIN_WIDTH").get(model, 0.0), self.rule("device_width"))
 
+    def space(self, metal, width, run=float("inf")):
+        """Least space on metal beside a line of this width over a parallel run of this length (um)."""
+        least = self.rule(f"{metal}_space")
+        for key, (layer, wider, longer) in self._table("WIDE_LINES").items():
+            if layer == metal and width > wider + 1e-9 and run > longer + 1e-9:
+                least = max(least, self.rule(key))
+        return least
+
     def snap(self, value):
         steps = round(value / self.grid)
         return steps * self.grid

@@ -78,6 +78,8 @@ RULES = {
     "poly_contact_diff_space": Rule(0.14, "Cnt.e"),
     "met1_width": Rule(0.16, "M1.a"),
     "met1_space": Rule(0.18, "M1.b"),
+    "met1_space_wide": Rule(0.22, "M1.e"),
+    "met1_space_plate": Rule(0.60, "M1.f"),
     "met1_contact_enclosure": Rule(0.0, "M1.c"),
     "met1_contact_enclosure_end": Rule(0.05, "M1.c1"),
     "met1_area": Rule(0.09, "M1.d"),
@@ -87,6 +89,8 @@ RULES = {
     "met1_via1_enclosure_end": Rule(0.05, "V1.c1"),
     "met2_width": Rule(0.20, "M2.a"),
     "met2_space": Rule(0.21, "M2.b"),
+    "met2_space_wide": Rule(0.24, "M2.e"),
+    "met2_space_plate": Rule(0.60, "M2.f"),
     "met2_via1_enclosure": Rule(0.005, "M2.c"),
     "met2_via1_enclosure_end": Rule(0.05, "M2.c1"),
     "met2_area": Rule(0.144, "M2.d"),
@@ -96,6 +100,8 @@ RULES = {
     "met2_via2_enclosure_end": Rule(0.05, "V2.c1"),
     "met3_width": Rule(0.20, "M3.a"),
     "met3_space": Rule(0.21, "M3.b"),
+    "met3_space_wide": Rule(0.24, "M3.e"),
+    "met3_space_plate": Rule(0.60, "M3.f"),
     "met3_via2_enclosure": Rule(0.005, "M3.c"),
     "met3_via2_enclosure_end": Rule(0.05, "M3.c1"),
     "met3_area": Rule(0.144, "M3.d"),
@@ -107,6 +113,8 @@ RULES = {
     "met4_via3_enclosure_end": Rule(0.05, "M4.c1"),
     "met4_width": Rule(0.20, "M4.a"),
     "met4_space": Rule(0.21, "M4.b"),
+    "met4_space_wide": Rule(0.24, "M4.e"),
+    "met4_space_plate": Rule(0.60, "M4.f"),
     "met4_area": Rule(0.144, "M4.d"),
     "via4_size": Rule(0.19, "V4.a"),
     "via4_space": Rule(0.22, "V4.b"),
@@ -116,6 +124,7 @@ RULES = {
     "met5_via4_enclosure_end": Rule(0.05, "M5.c1"),
     "met5_width": Rule(0.20, "M5.a"),
     "met5_space": Rule(0.21, "M5.b"),
+    "met5_space_wide": Rule(0.24, "M5.e"),
     "met5_area": Rule(0.144, "M5.d"),
     "topvia1_size": Rule(0.42, "TV1.a"),
     "topvia1_space": Rule(0.42, "TV1.b"),
@@ -151,6 +160,22 @@ RULES = {
     "ntap_distance": Rule(20.0, "LU.a"),
 }
 
+# Space beside a wide line: rule key -> (metal, line wider than, parallel run longer than), um.
+# The kit's deck finds none of the e and f rules, because it measures each metal against its
+# own wide part and their shared edges shield each other, so the wide check judges them.
+WIDE_LINES = {
+    "met1_space_wide": ("met1", 0.30, 1.0),
+    "met2_space_wide": ("met2", 0.39, 1.0),
+    "met3_space_wide": ("met3", 0.39, 1.0),
+    "met4_space_wide": ("met4", 0.39, 1.0),
+    "met5_space_wide": ("met5", 0.39, 1.0),
+    "met1_space_plate": ("met1", 10.0, 10.0),
+    "met2_space_plate": ("met2", 10.0, 10.0),
+    "met3_space_plate": ("met3", 10.0, 10.0),
+    "met4_space_plate": ("met4", 10.0, 10.0),
+    "plate_space": ("met5", 10.0, 10.0),
+}
+
 DEVICES = {
     ("nmos", "standard"): "sg13_lv_nmos",
     ("pmos", "standard"): "sg13_lv_pmos",
@@ -184,12 +209,12 @@ MIM_STACK = {
 # fitted to W = 10 um at L = 1 and 0.13 um (116.8 and 7.05 fF). MIM: the cap_cmim area and edge
 # terms. Junction per um of width of one drain column is a round estimate. The wiring allowance is
 # the least that the extracted boosted cells carried on G beyond their gates and junctions (make
-# characterise on 2026-12-20, Cp at tt); 5 fF put the estimate 51 to 54 % under the extracted Cp.
+# characterise on 2026-12-24, Cp at tt); 5 fF would put the estimate 48 to 53 % under the extracted Cp.
 CAPACITANCE = {
     "gate": (12.6, 0.074),  # fF/um2, um
     "mim": (1.5, 0.04),  # fF/um2, fF/um
     "junction": 0.6,  # fF/um
-    "wiring": 22.0,  # fF
+    "wiring": 20.0,  # fF
 }
 
 KIT = Kit(

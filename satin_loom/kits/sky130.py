@@ -89,6 +89,7 @@ RULES = {
     "local_mcon_enclosure": Rule(0.0, "ct.4"),
     "met1_width": Rule(0.14, "m1.1"),
     "met1_space": Rule(0.14, "m1.2"),
+    "met1_space_wide": Rule(0.28, "m1.3ab"),
     "met1_mcon_enclosure": Rule(0.03, "791_m1.4"),
     "met1_mcon_enclosure_end": Rule(0.06, "m1.5"),
     "met1_area": Rule(0.083, "m1.6"),
@@ -98,6 +99,7 @@ RULES = {
     "met1_via1_enclosure_end": Rule(0.085, "via.5a"),
     "met2_width": Rule(0.14, "m2.1"),
     "met2_space": Rule(0.14, "m2.2"),
+    "met2_space_wide": Rule(0.28, "m2.3ab"),
     "met2_via1_enclosure": Rule(0.055, "m2.4"),
     "met2_via1_enclosure_end": Rule(0.085, "m2.5"),
     "met2_area": Rule(0.0676, "m2.6"),
@@ -107,6 +109,7 @@ RULES = {
     "met2_via2_enclosure_end": Rule(0.085, "via2.5"),
     "met3_width": Rule(0.30, "m3.1"),
     "met3_space": Rule(0.30, "m3.2"),
+    "met3_space_wide": Rule(0.40, "m3.3cd"),
     "met3_via2_enclosure": Rule(0.065, "m3.4"),
     "met3_via2_enclosure_end": Rule(0.065, "m3.4"),
     "met3_area": Rule(0.24, "m3.6"),
@@ -130,6 +133,7 @@ RULES = {
     "met4_via3_enclosure_end": Rule(0.065, "m4.3"),
     "met4_width": Rule(0.30, "m4.1"),
     "met4_space": Rule(0.30, "m4.2"),
+    "met4_space_wide": Rule(0.40, "m4.5ab"),
     "met4_area": Rule(0.24, "m4.4a"),
     "mim_width": Rule(1.0, "capm.1"),
     "mim_space": Rule(0.84, "capm.2a"),
@@ -141,6 +145,14 @@ RULES = {
     "mim_metal_space": Rule(1.34, "capm.11"),  # Magic's value; sky130A_mr.drc asks 0.5
     "ptap_distance": Rule(15.0, "LU.2"),
     "ntap_distance": Rule(15.0, "LU.3"),
+}
+
+# Space beside a wide line: rule key -> (metal, line wider than, parallel run longer than), um
+WIDE_LINES = {
+    "met1_space_wide": ("met1", 3.0, 0.0),
+    "met2_space_wide": ("met2", 3.0, 0.0),
+    "met3_space_wide": ("met3", 3.0, 0.0),
+    "met4_space_wide": ("met4", 3.0, 0.0),
 }
 
 DEVICES = {

@@ -110,7 +110,7 @@ def generate(params):
     row_width = columns * g.pitch
     _, ((via_x, via_y), (bus_x, bus_y)) = via_pads(kit, "met1", "met2")
     bus_half = max(bus_y, kit.rule("met2_width") / 2)
-    bus_pitch = 2 * bus_half + kit.rule("met2_space")
+    bus_pitch = 2 * bus_half + kit.space("met2", 2 * bus_half)
     extension = kit.rule("contact_size") / 2 + kit.rule("diff_contact_enclosure")
 
     # TRACKS OF THE FIRST ROW, WHOSE DIFFUSION STARTS AT y = 0

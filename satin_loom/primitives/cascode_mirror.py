@@ -119,7 +119,7 @@ def generate(params):
     via = builder.template("via1", lambda canvas: draw_via(canvas, "met1", 0.0, 0.0), box=(0.0, 0.0, 0.0, 0.0))
     _, ((via_x, _), (bus_x, bus_y)) = via_pads(kit, "met1", "met2")
     bus_half = max(bus_y, kit.rule("met2_width") / 2)
-    bus_pitch = 2 * bus_half + kit.rule("met2_space")
+    bus_pitch = 2 * bus_half + kit.space("met2", 2 * bus_half)
     column = mirror_unit.column
 
     # TRACKS OF THE FIRST TIER

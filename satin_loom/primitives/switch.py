@@ -103,7 +103,7 @@ def generate(params):
     extension = kit.rule("contact_size") / 2 + kit.rule("diff_contact_enclosure")
     _, ((via_x, _), (bus_x, bus_y)) = via_pads(kit, "met1", "met2")
     bus_half = max(bus_y, kit.rule("met2_width") / 2)
-    bus_pitch = 2 * bus_half + kit.rule("met2_space")
+    bus_pitch = 2 * bus_half + kit.space("met2", 2 * bus_half)
     t = tap_width(kit)
 
     # The A and Z buses of a transmission gate meet on met3 straps beside the rows, A left and Z right.

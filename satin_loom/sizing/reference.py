@@ -385,7 +385,10 @@ def op_deck(kit, candidate, header, netlist, corner_name, corner, ratio):
             f"Vdb{n} dy{n} db{n} 0",
             f"Xpair{n} ga{n} gb{n} da{n} db{n} s{n} 0 {cell}",
         ]
-    lines += ["", nodesets(kit, corner["vdd"], GRID), "", "* ANALYSIS", ".control"]
+    # On some extracted pairs gmin stepping stops on a singular matrix at the core's gate node, which
+    # the run refuses even though source stepping then converges. Source stepping alone ramps the
+    # supply as a start-up would.
+    lines += ["", nodesets(kit, corner["vdd"], GRID), ".option gminsteps=0", "", "* ANALYSIS", ".control"]
     lines += control
     lines += [f"dc Vstep {-STEP_V:g} {STEP_V:g} {STEP_V:g}"]
     lines += CORE_MEASURES.format(span=2 * STEP_V).splitlines()

@@ -13,7 +13,7 @@ make          # builds every layout and netlist of both kits into build/
 make check    # runs the unit tests, the sizing, both sign-off runs and the layout checks, then prints signoff/pending
 ```
 
-`make netlists` copies freshly rendered schematics into netlist/ and rendered bench decks into benches/, where they are committed and held to fresh renders by `[[rebuilt]]`. `make layout-checks` runs our own centroid and ring checks over every built cell of both kits (`make centroid-check` and `make ring-check` run one each), and doc/notes/layout_checks.rst gives their rules. `make bench` prints the wall time of the layout build and of each sign-off run, and `make characterise` prints the input pairs' gm, the mirrors' ratio error, output resistance and drain match, the capacitor arrays' group capacitances, ratios and plate parasitics, the switches' on-resistance over the signal range, the boosted switches' gate-source voltage, on-resistance, device voltages and boost loss, and the clock coupling of the bias lines at every corner, and the spread of the arrays' ratios over 40 mismatch samples.
+`make netlists` copies freshly rendered schematics into netlist/ and rendered bench decks into benches/, where they are committed and held to fresh renders by `[[rebuilt]]`. `make layout-checks` runs our own centroid and ring checks over every built cell of both kits and our wide-line check over every built cell of IHP (`make centroid-check`, `make ring-check` and `make wide-check` run one each), and doc/notes/layout_checks.rst gives their rules. The wide-line check judges IHP's space rules beside wide metal (M1.e to M5.f) with the kit's own values, because the kit's deck that `signoff` runs finds none of them. `make bench` prints the wall time of the layout build and of each sign-off run, and `make characterise` prints the input pairs' gm, the mirrors' ratio error, output resistance and drain match, the capacitor arrays' group capacitances, ratios and plate parasitics, the switches' on-resistance over the signal range, the boosted switches' gate-source voltage, on-resistance, device voltages and boost loss, and the clock coupling of the bias lines at every corner, and the spread of the arrays' ratios over 40 mismatch samples.
 
 `make sizing` runs the sizing benches through `signoff sim` and writes build/<kit>/sizing.json and the generated notes doc/notes/sizing_sky130.rst and doc/notes/sizing_sg13g2.rst: the settling budget of the first integrator against a transient of it, the settling and supply margins of every candidate bias reference at every corner, the sized OTA stack (its devices from the gm/Id tables, and from operating points and AC runs of the schematic core at every corner its headroom, gain, poles, booster loops and supply), and part three: the two proofs of the ideal loop (its quantizer gain and its NTF), Vref from both integrators' peaks over an amplitude sweep at three tones, the kT/C noise and peak SNDR at that Vref, and the CMFB's VCMFB_REF, linear range and refresh cycles at every corner. It fails when the budget and the transient disagree by more than 5 %, when a check of the stack fails (saturation margin, gain at the swing ends, gain against its row, gain budget against the AC run, booster loops), when a proof of the ideal loop fails (then it prints that failure alone), or when a check of part three fails (the largest input in use, the SQNR against the linear model, the committed Vref). The OTA core is rendered from the sizing into netlist/<kit>/ota_core_<kit>.spice. `make tables` regenerates the committed gm/Id tables in satin_loom/sizing/tables/ from the kits' models. doc/notes/sizing.rst gives the method and the outcome.
 
@@ -30,7 +30,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command), Magic, 
 | satin_loom/kits | rule tables, layers and device names of each kit |
 | satin_loom/layout | klayout.db templates, laygo2 grids built from the rule tables, the builder and the export of a laygo2 design to klayout.db |
 | satin_loom/primitives | ABBA input pair, cascode mirror, capacitor array, switches and transmission gate, boosted switch, shielded bias line and guard rings |
-| satin_loom/checks | centroid and ring checks, read from the written GDS |
+| satin_loom/checks | centroid, ring and wide-line checks, read from the written GDS |
 | satin_loom/sizing | gm/Id tables and their sweep, the integrator's settling budget and its cross-check, the budget of the bias references, the stack, Vref and kT/C noise, the CMFB's operating point |
 | satin_loom/model | the ideal loop's difference equations, its proofs, its SQNR and amplitude sweep |
 | satin_loom/netlist | Jinja2 schematic templates |
@@ -74,7 +74,7 @@ Every pair and mirror sits in the closed guard ring of its polarity (a p-tap rin
 
 The input pairs are sized for the settling budget of the plan, about 2.3 mS of gm at a gm/Id near 20, so some 115 uA a side. On SKY130 nfet_01v8_lvt reaches a gm/Id of 20 at 1.4 uA/um with L = 0.35 um, which gives 80 um. On IHP sg13_lv_nmos at L = 0.25 um needs 60 um for the same gm/Id, but the pair is drawn at 120 um because the wider pair lowers the supply the OTA needs (sizing part two). doc/notes/input_pair.rst gives the reasons and the gm of the extracted pairs at every corner, which `make characterise` measures.
 
-The mirrors are cascode current mirrors, mirror devices in one row over their cascodes in the next, ABBA or an even spread of A for 1:N. The OTA loads carry 140 uA at the hot corners with a saturation voltage near 0.2 V, which gives 48 um of pfet_01v8 on SKY130 and 64 um of sg13_lv_pmos on IHP at L = 0.5 um. They are drawn in two tiers whose second tier takes the other letters, so that the extracted outputs match to 0.03 fF (`make signoff` on 2026-12-20). doc/notes/cascode_mirror.rst gives the layout, the sizes and the extracted figures. Sizing part two sizes the OTA's loads and cascodes again from the gm/Id tables (128 fingers of 3 / 1 um loads under 76 of 3 / 0.5 um cascodes on SKY130, 28 of 4 / 0.25 um under 16 of 4 / 0.25 um on IHP, doc/notes/sizing.rst); the load mirrors are drawn at those sizes with the macro.
+The mirrors are cascode current mirrors, mirror devices in one row over their cascodes in the next, ABBA or an even spread of A for 1:N. The OTA loads carry 140 uA at the hot corners with a saturation voltage near 0.2 V, which gives 48 um of pfet_01v8 on SKY130 and 64 um of sg13_lv_pmos on IHP at L = 0.5 um. They are drawn in two tiers whose second tier takes the other letters, so that the extracted outputs match to 0.03 fF (`make signoff` on 2026-12-20 for SKY130, `signoff run` with `--only drc,lvs,pex` on 2026-12-24 for IHP). doc/notes/cascode_mirror.rst gives the layout, the sizes and the extracted figures. Sizing part two sizes the OTA's loads and cascodes again from the gm/Id tables (128 fingers of 3 / 1 um loads under 76 of 3 / 0.5 um cascodes on SKY130, 28 of 4 / 0.25 um under 16 of 4 / 0.25 um on IHP, doc/notes/sizing.rst); the load mirrors are drawn at those sizes with the macro.
 
 The capacitor arrays hold the integrator's Cs = Ci of about 0.6 pF a side and the CMFB's Cc = Cr = 0.2 pF a side in common-centroid patterns inside one ring of dummy units, with equal wiring for every unit of a group. Each group's top plate (port NAME_TOP) is meant for the summing node or the control node, and its bottom plate (NAME_BOT), which carries the larger parasitic to the substrate, for the driven side. doc/notes/capacitor_array.rst gives the layout, the ports and the extracted figures.
 
